@@ -1,0 +1,170 @@
+Design review
+=============
+
+This table lists the 13 findings of *Design review of the clock monitor cell
+plan*, how *Clock monitor cells for SKY130: architecture* answers each one,
+and the test or step of the plan's order of work that covers it.
+
+Only dco_inv_1, the reference ring dco_ring5 and the sign-off configuration
+are built so far, so most tests are named by the step that will build them.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or step
+   * - 1
+     - Swapping A and EN of one trim inverter in the block RTL leaves the DCO
+       oscillating and rising at all 16 codes. No DCO row fails, so the
+       planted fault would go unseen.
+     - high
+     - The layout plant stays and fails LVS of dco_tinv_1. The RTL plant is
+       caught by our connectivity check, which runs as the fault's command.
+     - Step 3 for the layout fault and step 5 for the RTL fault.
+   * - 2
+     - With the DCO as start, the line holds edges of both senses. A ones
+       count then gives the same code at phases that differ by half a DCO
+       period.
+     - high
+     - The encoder registers the position of the first tap that differs from
+       tap 0 and the level of tap 0, as tdc_code and tdc_sense.
+     - Step 5, with a block RTL test at two ref_clk phases half a DCO period
+       apart whose codes must differ.
+   * - 3
+     - Synthesis sees our Liberty and maps glue flip-flops onto tdc_dff_1, so
+       even the kit-only block would hold custom cells.
+     - high
+     - Every custom cell is in DONT_USE_CELLS, and the kit-only build leaves
+       out the ``ADDITIONAL_`` variables.
+     - Step 5, with a count of each custom cell in both synthesised netlists.
+   * - 4
+     - The block at step 5 needs dco_inv_2, which is only drawn at step 8,
+       and the second-set cells would have no place in clkmon, so the routed
+       check fails.
+     - medium
+     - Each cell has a role in clkmon and joins it when drawn. dco_inv_1
+       buffers the DCO output until dco_inv_2 exists.
+     - Steps 5 and 8, with the sign-off's routed check after each.
+   * - 5
+     - ngspice has no nfet_01v8 model bin below 0.42 um, and netgen with the
+       kit's setup keeps special_nfet_01v8 apart from nfet_01v8.
+     - medium
+     - Nfets under 0.42 um are named sky130_fd_pr__special_nfet_01v8 in
+       schematics, as in the kit's netlist. No pfet is under 0.42 um.
+     - Covered in the current step by the cell template and dco_inv_1's
+       schematic. dco_inv_1 uses nfet fingers of 0.5 um, so none of its
+       devices is under 0.42 um and no special_nfet appears. The rule stands
+       in the template for later cells.
+   * - 6
+     - Simulating the whole routed block for the DCO and TDC rows, with the
+       faults that rerun the flow, would stretch CI to about 110 minutes
+       against a budget of 60.
+     - high
+     - The benches simulate only the DCO or TDC group with its routed
+       wiring. Faults that rerun the flow wait for release until CI shows
+       room, and their connectivity-check twins run at every landing.
+     - Steps 5 to 7, with a unit test that fails any bench netlist over 800
+       transistors and CI's printed step times.
+   * - 7
+     - At 7 s for each ngspice start, a start for every grid point and
+       bisection step needs several times the starts that the
+       characterisation budget allows.
+     - medium
+     - One ngspice process for each cell and corner loops over the grid and
+       the bisections inside it.
+     - Step 2, with a unit test that bounds the number of ngspice starts.
+   * - 8
+     - A loaded tdc_buf_1 simulates at about twice the first estimate, so the
+       LSB stretch row and the sweep step rested on the wrong figure.
+     - medium
+     - The LSB expectation, the 50 ps stretch row at tt and the span rule
+       come from the loaded simulation.
+     - Step 4, with a pre-layout bench of 16 loaded buffers at tt and ss.
+   * - 9
+     - By their Liberty, the kit's flip-flops cannot divide the fastest DCO
+       at ss with the wanted margin.
+     - medium
+     - The first divide-by-2 is our own flip-flop, followed by a ripple
+       divide-by-4 and a Gray counter at DCO/8.
+     - Step 5, with a toggle bench on the extracted divider at ss at 1.2
+       times the code-15 frequency.
+   * - 10
+     - The kit's Liberty tables differ from ngspice on the kit's own netlists
+       by 10% to 40%, which would bias a comparison with our ngspice-based
+       Liberty.
+     - medium
+     - Our characteriser also characterises the kit cells on their extracted
+       netlists, and the kit's tables stay a reference column.
+     - Step 4, with a hand ngspice run of buf_1 and tdc_buf_1 at one grid
+       point that must match the report within 5%.
+   * - 11
+     - With the enable devices of dco_tinv_1 next to the output, the trim
+       step at the top codes falls under the binding 1% at both corners.
+     - high
+     - The stack order and the sizes of dco_tinv_1 and dco_nand2b_1 come
+       from a schematic sweep of all 16 codes at tt and ss before layout. The
+       1% row stays binding.
+     - Step 3 for the schematic sweep and step 6 for spec row dco_step after
+       routing.
+   * - 12
+     - With the window synchronised into the DCO domain, a stopped DCO never
+       clears the counter, so freq_count repeats an old count and a dead
+       clock looks healthy.
+     - high
+     - A free-running Gray counter on DCO/8 is sampled in the ref_clk
+       domain, and freq_count is the difference of two samples, so a stopped
+       DCO reads 0.
+     - Step 5, with a block RTL test that stops the DCO mid-window and
+       expects 0.
+   * - 13
+     - A two-flop synchroniser on DCO/2 at ss has an MTBF of only about 75 s.
+     - medium
+     - The only crossing is now into ref_clk, which leaves 10 ns or more to
+       resolve.
+     - Step 5, with the MTBF from a tau bisection at ss, stated in the design
+       notes.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification adds two cases. Nothing
+was simulated for them, and the rules below are what we will build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 38 10 10
+
+   * - No.
+     - Failing case
+     - Rule to build
+     - Step
+     - Status
+   * - 1
+     - With a single rising start edge, ref_clk can rise before the edge
+       reaches tap 0. All 16 samples are then 0 and none differs from tap 0,
+       so the planned encoder gives 16 where it should give 0. The port then
+       shows only 16 codes and falls from 16 to 1 as the delay grows. A bench
+       script that counts ones would hide this, because it reads 0 there.
+     - When no tap differs, the code is 16 if tap 0 is high and 0 if it is
+       low. The bench decodes the samples by the same rule, and a test
+       compares this decoding with the RTL encoder on all 17 patterns.
+     - Steps 5 and 7
+     - Not built yet, on the pending list.
+   * - 2
+     - Nothing shows that the first divide-by-2 follows the fastest DCO,
+       about 1.15 GHz at ss and code 15, where clock-to-Q, the feedback
+       inverter and setup must fit in 870 ps. The DCO bench holds only the
+       ring and its buffer, so a slow flip-flop would pass every DCO row
+       while dco_out and freq_count read low.
+     - The DCO bench includes the divide-by-2 with its feedback inverter and
+       requires one dco_out cycle for every two ring cycles at every code and
+       both corners. Otherwise dco.oscillates is 0.
+     - Steps 4 to 6
+     - Not built yet, on the pending list.

@@ -1,0 +1,71 @@
+# Magic batch views of one cell: SPICE, LEF and GDS.
+# Run from the cell's build folder with CELL and ROOT set (see the Makefile).
+
+proc fail {message} {
+    puts stderr "views: $message"
+    exit 1
+}
+
+foreach name {CELL ROOT} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set cell $env(CELL)
+set root $env(ROOT)
+set mag [file join $root cells $cell $cell.mag]
+
+# input must be a real .mag
+if {![file readable $mag]} {
+    fail "no layout $mag"
+}
+set handle [open $mag]
+set header [gets $handle]
+set body [read $handle]
+close $handle
+if {$header ne "magic" || ![regexp {\ntech sky130A\n} "\n$body"] || ![regexp {<< end >>} $body]} {
+    fail "$mag is not a sky130A .mag file"
+}
+
+# subcells: our own cells and the kit's
+foreach folder [glob -nocomplain -type d [file join $root cells *]] {
+    addpath $folder
+}
+addpath [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
+
+if {[catch {load $cell -silent} message]} {
+    fail "load of $cell failed: $message"
+}
+select top cell
+set box [box values]
+if {[lindex $box 0] == [lindex $box 2] || [lindex $box 1] == [lindex $box 3]} {
+    fail "$cell is empty"
+}
+foreach dir {spice lef gds} {
+    file mkdir [file join $root build $dir]
+}
+
+# netlist for LVS
+extract all
+ext2spice lvs
+ext2spice subcircuit top off
+if {[catch {ext2spice -o [file join $root build spice $cell.spice]} message]} {
+    fail "ext2spice failed: $message"
+}
+
+# abstract and stream
+if {[catch {lef write [file join $root build lef $cell.lef]} message]} {
+    fail "lef write failed: $message"
+}
+if {[catch {gds write [file join $root build gds $cell.gds]} message]} {
+    fail "gds write failed: $message"
+}
+
+foreach out [list spice/$cell.spice lef/$cell.lef gds/$cell.gds] {
+    set path [file join $root build $out]
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "$path was not written"
+    }
+}
+puts "views: $cell done"
+quit -noprompt
