@@ -2,6 +2,7 @@ CELLS := dco_inv_1 dco_ring5
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
+SHELL := bash
 
 .PHONY: all views test unit signoff ring5 clean
 .DELETE_ON_ERROR:
@@ -29,10 +30,10 @@ ring5:
 test: unit signoff
 
 unit: views
-	$(PYTHON) -m pytest -q tests
+	@start=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "step unit tests: $$((SECONDS - start)) s"
 
 signoff: views
-	signoff run signoff/cells.toml
+	@start=$$SECONDS; signoff run signoff/cells.toml; echo "step sign-off: $$((SECONDS - start)) s"
 
 clean:
 	rm -rf build

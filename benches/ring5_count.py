@@ -59,6 +59,38 @@ def frequency_ghz(crossings):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0]) * 1e-9
 
 
+def sim_figures(text, bench, corner):
+    """Figures of one run from the summary line that `signoff sim` prints."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} {corner}: ")]
+    if len(lines) != 1:
+        raise BenchError(f"expected one summary line of {bench} at {corner}, found {len(lines)}")
+    figures = {}
+    for pair in lines[0].split(": ", 1)[1].split(", "):
+        name, equals, value = pair.partition("=")
+        if not equals:
+            raise BenchError(f"unparsed figure {pair!r}")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = None
+    return figures
+
+
+def second_method_misses(measured, counted, schematic, count_tolerance=0.02, slowdown_limit=0.40):
+    """Misses of the extracted ring's measured frequency against its crossing count and the schematic's."""
+    if min(measured, counted, schematic) <= 0:
+        raise BenchError("every frequency must be positive")
+    misses = []
+    if abs(counted - measured) > count_tolerance * measured:
+        misses.append(f"crossing count gives {counted:g} GHz against {measured:g} GHz measured")
+    slowdown = 1 - measured / schematic
+    if slowdown <= 0:
+        misses.append(f"extracted ring at {measured:g} GHz is not slower than the schematic's {schematic:g} GHz")
+    elif slowdown >= slowdown_limit:
+        misses.append(f"extracted ring is {slowdown:.1%} slower than the schematic's {schematic:g} GHz")
+    return misses
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")

@@ -26,6 +26,9 @@ close $handle
 if {$header ne "magic" || ![regexp {\ntech sky130A\n} "\n$body"] || ![regexp {<< end >>} $body]} {
     fail "$mag is not a sky130A .mag file"
 }
+if {![regexp {\n(rect|use) } "\n$body"]} {
+    fail "$cell is empty"
+}
 
 # subcells: our own cells and the kit's
 foreach folder [glob -nocomplain -type d [file join $root cells *]] {
@@ -35,11 +38,6 @@ addpath [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 
 if {[catch {load $cell -silent} message]} {
     fail "load of $cell failed: $message"
-}
-select top cell
-set box [box values]
-if {[lindex $box 0] == [lindex $box 2] || [lindex $box 1] == [lindex $box 3]} {
-    fail "$cell is empty"
 }
 foreach dir {spice lef gds} {
     file mkdir [file join $root build $dir]
