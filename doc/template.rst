@@ -1,0 +1,105 @@
+Cell template
+=============
+
+Every row cell of the library follows the sky130_fd_sc_hd template, so it
+abuts kit cells and our own cells in either flip and shares their rails and
+wells. The template is given once here. dco_inv_1 is the first cell drawn to
+it, and each later cell copies its frame, not its devices.
+
+============================  ===================================================
+item                          value
+============================  ===================================================
+row height                    2.72 um
+site                          unithd, 0.46 um, cell width a whole number of sites
+rails                         VGND and VPWR on met1, 0.48 um wide, centred on the
+                              bottom and top edges, over li1 straps with mcon at
+                              0.46 um pitch
+nwell                         y = 1.305 um to 2.91 um, 0.19 um beyond both sides
+implants                      nsdm y = -0.19 to 1.015 um, psdm y = 1.355 to
+                              2.91 um, both over the whole width
+npc                           y = 0.975 to 1.345 um, over the whole width
+standard-cell area            areaid.standardc over the whole cell
+devices                       nfet_01v8 and pfet_01v8 (svt), L = 0.15 um
+least widths                  nfet 0.36 um, pfet 0.42 um
+signal pins                   li1, each over a routing track crossing
+wells                         VPB and VNB are ports, tied by the kit's
+                              sky130_fd_sc_hd__tapvpwrvgnd_1 in the row
+LEF                           CLASS CORE, SITE unithd, SYMMETRY X Y
+============================  ===================================================
+
+How a .mag carries it
+---------------------
+
+The layouts are .mag files in Magic's internal units of 5 nm
+(``magscale 1 2``), so a 3-site cell is 276 by 544 units. The numbers below
+are in those units, with W the cell width.
+
+=======================  ============================  =========================================
+property or layer        value                         why
+=======================  ============================  =========================================
+FIXED_BBOX               0 0 W 544                     LEF size and abutment box, without the
+                                                       nwell overhang
+MASKHINTS_NSDM           0 -38 W 203                   implant to the cell edge (nsdm.1)
+MASKHINTS_PSDM           0 271 W 582                   implant to the cell edge (psdm.1)
+MASKHINTS_NPC            0 195 W 269                   npc band that merges with the neighbours
+MASKHINTS_STDCELL        0 0 W 544                     areaid.standardc
+LEFclass                 CORE
+LEFsite                  unithd
+LEFsymmetry              X Y
+nwell                    -38 261 W+38 582
+pwell                    0 0 W 203                     carries the VNB label
+metal1 rails             0 -48 W 48 and 0 496 W 592
+li1 straps               0 -17 W 17 and 0 527 W 561
+mcon on the rails        x = 29 + 92 k, 34 square      0.46 um pitch, centred on li1 tracks
+=======================  ============================  =========================================
+
+Magic derives the implants from the diffusion, so without the hints nsdm and
+psdm stop short of the cell edge and fail nsdm.1 and psdm.1 at abutment. The
+same holds for npc, which Magic grows only 0.1 um around a poly contact. The
+kit's cells draw npc as a full-width band from 0.975 to 1.345 um, and a
+narrower npc beside such a cell fails npc.2 (0.27 um spacing). The sign-off's
+abutment check found exactly this on the first dco_inv_1, whose poly contact
+sits 0.185 um from the left edge, and the full-width band fixed it.
+
+Transistors are painted as Magic's standard-cell types ``scnmos`` and
+``scpmos``. They extract as sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8 and allow the standard-cell licon.11 spacing of
+0.05 um from a diffusion contact to the gate. We use no ``scpmoshvt``, so our
+cells carry no hvtp, and every kit neighbour ends its own hvtp at its edge.
+
+An nfet narrower than 0.42 um is extracted by Magic inside areaid.standardc as
+sky130_fd_pr__special_nfet_01v8, and the kit's models have no nfet_01v8 bin
+there. Schematics name such devices special_nfet_01v8 too, so that netgen
+matches them. No pfet is narrower than 0.42 um.
+
+Edges
+-----
+
+A cell is clean against any neighbour only if nothing in it crowds the side
+edges. Diffusion stays 0.135 um inside each side, half of the 0.27 um diffusion
+spacing, poly stays 0.105 um inside (half of 0.21 um) and li1 stays 0.085 um
+inside (half of 0.17 um). Only the rails, the straps, the wells and the
+full-width marker and implant bands reach the edge.
+
+Ports and pins
+--------------
+
+Ports are numbered in the kit's order, which is alphabetical: the signal
+inputs, then VGND, VNB, VPB and VPWR, then the outputs. The xschem symbol
+lists its pins in the same order, so the netlists of layout and schematic
+agree without a port map.
+
+========  ==========================  ==========================================
+port      label                       notes
+========  ==========================  ==========================================
+signals   flabel on li1               over a track crossing
+VGND      flabel on the met1 rail     class ground, use abutment
+VNB       flabel on pwell
+VPB       flabel on nwell
+VPWR      flabel on the met1 rail     class power, use abutment
+========  ==========================  ==========================================
+
+The li1 tracks of the sky130hd platform lie at x = 0.23 + 0.46 k and
+y = 0.17 + 0.34 k. A signal pin must cover at least one such crossing, and the
+router reaches it there. In dco_inv_1, A covers (0.23, 1.19) and Y covers
+x = 0.69 from y = 0.51 to 2.21.

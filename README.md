@@ -1,0 +1,68 @@
+# thorn-tick: clock monitor cells for SKY130
+
+thorn-tick is a small library of custom standard cells for the two
+timing-critical parts of a clock monitor on SKY130: a 5-stage ring DCO with an
+enable and a 4-bit trim, and a 16-stage TDC delay line sampled by flip-flops.
+The cells follow the sky130_fd_sc_hd template (2.72 um rows, unithd site), so
+they abut kit cells in the same rows, and the counter and glue logic of the
+block stay in kit cells. Each cell aims at less area than the kit cell of the
+same function and strength. The same block is also built from kit cells alone,
+to compare area, delay and energy.
+
+So far the library holds one row cell, `dco_inv_1`, the inverter of the DCO
+stages, and the reference ring `dco_ring5`, five `dco_inv_1` in a ring with a
+kit tap cell at each end. Both pass DRC, abutment, LVS, the LEF check and the
+originality check of the sign-off, and the ring runs at 3.15 GHz with a
+2.02 V swing at tt after extraction. The cell frame is described in
+[doc/template.rst](doc/template.rst), the cells and the ring in
+[doc/cells.rst](doc/cells.rst), and the review of the plan in
+[doc/design_review.rst](doc/design_review.rst).
+
+## Commands
+
+```
+make          # every view of every cell: SPICE, LEF and GDS from Magic, schematic netlists from xschem
+make test     # our own unit tests, then signoff run signoff/cells.toml
+```
+
+`make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
+from `flow/magic/ring5.tcl`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which judges what we
+build and builds nothing. `make test` runs `signoff run signoff/cells.toml`
+whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failing item is on the list of open items in `signoff/pending`,
+which CI prints. The specification is the locked `signoff/cells.limits.toml`.
+
+## Tools
+
+These are used where they are installed on the machine, with the kit under
+`$PDK_ROOT` (sky130A):
+
+| tool | use |
+|---|---|
+| Magic 8.3 | layout, extraction, LEF and GDS, with the kit's sky130A.magicrc |
+| xschem 3.4 | schematics and symbols, netlisted in batch |
+| netgen 1.5 | LVS, run by `signoff` |
+| ngspice 45 | the ring bench, run by `signoff` |
+| KLayout 0.30 | the kit's DRC deck, run by `signoff` |
+| Python 3 and pytest | bench scripts and unit tests |
+
+KLayout's sky130A PCell library is not usable here, because its Python
+modules are missing, so the layouts are drawn as Magic .mag files instead. The
+flow's own `make lvs` fails as installed, so LVS is the sign-off's, with Magic
+and netgen. pytest is installed from PyPI by `.ci/run` where it is missing.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| cells/CELL/ | CELL.mag, CELL.sch, CELL.sym |
+| lef/, verilog/ | committed views |
+| flow/magic/, flow/xschem/ | batch scripts for Magic and xschem |
+| benches/ | ngspice decks and bench scripts |
+| signoff/ | cells.toml, the locked cells.limits.toml, pending |
+| tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | design notes |
