@@ -43,7 +43,8 @@ foreach dir {spice lef gds} {
     file mkdir [file join $root build $dir]
 }
 
-# netlist for LVS
+# netlist for LVS, with the .ext files kept out of cells/
+extract path [pwd]
 extract all
 ext2spice lvs
 ext2spice subcircuit top off
