@@ -30,10 +30,12 @@ ring5:
 test: unit signoff
 
 unit: views
-	@start=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "step unit tests: $$((SECONDS - start)) s"
+	@start=$$SECONDS; status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
 
 signoff: views
-	@start=$$SECONDS; signoff run signoff/cells.toml; echo "step sign-off: $$((SECONDS - start)) s"
+	@start=$$SECONDS; status=0; signoff run signoff/cells.toml || status=$$?; \
+	echo "step sign-off: $$((SECONDS - start)) s"; exit $$status
 
 clean:
 	rm -rf build

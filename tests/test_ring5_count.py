@@ -14,7 +14,7 @@ SCRIPT = pathlib.Path(ring5_count.__file__)
 
 def test_square_wave_by_hand():
     # rises at 1.05, 1.25, 1.45, 1.65 and 1.85 ns: four periods in 0.8 ns
-    samples = read_waveform(CASES / "ring5_square.log")
+    samples = read_waveform(CASES / "ring5_square.txt")
     assert len(samples) == 12
     crossings = rising_crossings(samples, 0.9)
     assert crossings == pytest.approx([1.05e-9, 1.25e-9, 1.45e-9, 1.65e-9, 1.85e-9])
@@ -22,7 +22,7 @@ def test_square_wave_by_hand():
 
 
 def test_window_edges():
-    samples = read_waveform(CASES / "ring5_square.log")
+    samples = read_waveform(CASES / "ring5_square.txt")
     assert len(rising_crossings(samples, 0.9, (1.0499e-9, 1.8501e-9))) == 5
     assert len(rising_crossings(samples, 0.9, (1.0501e-9, 1.8499e-9))) == 3
 
@@ -37,7 +37,7 @@ def test_stopped_ring_reads_zero():
     assert frequency_ghz([1.2e-9]) == 0.0
 
 
-@pytest.mark.parametrize("case", ["ring5_garbled.log", "ring5_short.log", "ring5_other_signal.log", "ring5_gap.log", "no_such.log"])
+@pytest.mark.parametrize("case", ["ring5_garbled.txt", "ring5_short.txt", "ring5_other_signal.txt", "ring5_gap.txt", "no_such.txt"])
 def test_bad_logs_fail(case):
     with pytest.raises(BenchError):
         read_waveform(CASES / case)
@@ -46,7 +46,7 @@ def test_bad_logs_fail(case):
 def test_script_exit_codes(tmp_path):
     good = tmp_path / "good"
     good.mkdir()
-    (good / "run.log").write_text((CASES / "ring5_square.log").read_text())
+    (good / "run.log").write_text((CASES / "ring5_square.txt").read_text())
     env = dict(os.environ, SIGNOFF_DIR=str(good), SIGNOFF_VDD="1.8")
     run = subprocess.run([sys.executable, SCRIPT], env=env, capture_output=True, text=True)
     assert run.returncode == 0
