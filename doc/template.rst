@@ -61,6 +61,11 @@ narrower npc beside such a cell fails npc.2 (0.27 um spacing). The sign-off's
 abutment check found exactly this on the first dco_inv_1, whose poly contact
 sits 0.185 um from the left edge, and the full-width band fixed it.
 
+Magic 8.3.629 prints "Mask-hint property number of values is not divisible
+by four. Truncated." once for each hint when it loads such a cell. The hints
+are written whole all the same, as a read of the GDS in KLayout shows, so we
+leave the warning be.
+
 Transistors are painted as Magic's standard-cell types ``scnmos`` and
 ``scpmos``. They extract as sky130_fd_pr__nfet_01v8 and
 sky130_fd_pr__pfet_01v8 and allow the standard-cell licon.11 spacing of
