@@ -39,8 +39,10 @@ addpath [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd mag]
 if {[catch {load $cell -silent} message]} {
     fail "load of $cell failed: $message"
 }
-foreach dir {spice lef gds} {
-    file mkdir [file join $root build $dir]
+set outputs [list spice/$cell.spice lef/$cell.lef gds/$cell.gds]
+foreach out $outputs {
+    file mkdir [file dirname [file join $root build $out]]
+    file delete -force [file join $root build $out]
 }
 
 # netlist for LVS, with the .ext files kept out of cells/
@@ -60,7 +62,7 @@ if {[catch {gds write [file join $root build gds $cell.gds]} message]} {
     fail "gds write failed: $message"
 }
 
-foreach out [list spice/$cell.spice lef/$cell.lef gds/$cell.gds] {
+foreach out $outputs {
     set path [file join $root build $out]
     if {![file exists $path] || [file size $path] == 0} {
         fail "$path was not written"
