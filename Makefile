@@ -4,6 +4,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 SHELL := bash
 
+# step with its time; the step's own exit status is kept
+timed = start=$$SECONDS; status=0; $(2) || status=$$?; echo "step $(1): $$((SECONDS - start)) s"; exit $$status
+
 .PHONY: all views test unit signoff ring5 clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -30,12 +33,10 @@ ring5:
 test: unit signoff
 
 unit: views
-	@start=$$SECONDS; status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
-	echo "step unit tests: $$((SECONDS - start)) s"; exit $$status
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
 signoff: views
-	@start=$$SECONDS; status=0; signoff run signoff/cells.toml || status=$$?; \
-	echo "step sign-off: $$((SECONDS - start)) s"; exit $$status
+	@$(call timed,sign-off,signoff run signoff/cells.toml)
 
 clean:
 	rm -rf build
