@@ -1,0 +1,29 @@
+# Cells that the characteriser knows: output functions in Liberty syntax, the kit
+# cell each of ours is compared with, and the LEF that gives the area.
+
+namespace eval char {
+    variable cells {
+        dco_inv_1 {
+            outputs {Y "!A"}
+            kit sky130_fd_sc_hd__inv_2
+        }
+        sky130_fd_sc_hd__inv_2 {
+            outputs {Y "!A"}
+        }
+    }
+}
+
+proc char::cell_info {cell} {
+    variable cells
+    variable root
+    if {![dict exists $cells $cell]} {
+        fail "the characteriser knows no cell $cell"
+    }
+    set info [dict get $cells $cell]
+    if {[string match sky130_fd_sc_hd__* $cell]} {
+        dict set info lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    } else {
+        dict set info lef [file join $root lef $cell.lef]
+    }
+    return $info
+}

@@ -1,0 +1,473 @@
+#!/usr/bin/env tclsh
+# Characterise one cell at one corner in a single ngspice process.
+#   tclsh char/characterise.tcl CELL CORNER ?-netlist FILE? ?-out DIR? ?-slews NS...? ?-loads PF...? ?-settle NS?
+
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] cells.tcl]
+
+namespace eval char {
+    # grid: input slew (ns, 20% to 80%) by load (pF)
+    variable slews {0.01 0.04 0.15 0.5 1.5}
+    variable loads {0.0005 0.002 0.008 0.032 0.13}
+
+    # time after each input edge for the output to settle: base plus a share of the load
+    variable settle_base 1e-9
+    variable settle_per_farad 4e4
+
+    # input pin capacitance is taken at this grid point (slew index, load index)
+    variable capacitance_point {2 0}
+
+    # the first edge starts here, from the operating point
+    variable start 1e-10
+}
+
+proc char::usage {} {
+    fail "usage: tclsh char/characterise.tcl CELL CORNER ?-netlist FILE? ?-out DIR? ?-slews NS...? ?-loads PF...? ?-settle NS?"
+}
+
+proc char::options {argv} {
+    variable root
+    variable slews
+    variable loads
+    if {[llength $argv] < 2} {
+        usage
+    }
+    lassign $argv cell corner_name
+    set options [dict create \
+        cell $cell \
+        corner [corner $corner_name] \
+        netlist [file join $root build extracted $cell.spice] \
+        out [file join $root build char $corner_name $cell] \
+        slews $slews loads $loads settle {}]
+    foreach {key value} [lrange $argv 2 end] {
+        switch -- $key {
+            -netlist {dict set options netlist [file normalize $value]}
+            -out {dict set options out [file normalize $value]}
+            -slews {dict set options slews $value}
+            -loads {dict set options loads $value}
+            -settle {dict set options settle $value}
+            default {usage}
+        }
+    }
+    foreach key {slews loads settle} {
+        foreach value [dict get $options $key] {
+            if {![is_number $value] || $value <= 0} {
+                fail "$key must hold positive numbers, not \"$value\""
+            }
+        }
+    }
+    return $options
+}
+
+# node and source names of the bench
+proc char::node {pin} {
+    return "n_[string tolower $pin]"
+}
+
+proc char::source_name {pin} {
+    return "v_[string tolower $pin]"
+}
+
+# one ramp level, in volts
+proc char::level {bit vdd} {
+    expr {$bit ? $vdd : 0}
+}
+
+proc char::deck {options info ports inputs outputs arcs} {
+    variable start
+    variable settle_base
+    variable settle_per_farad
+    set cell [dict get $options cell]
+    set corner [dict get $options corner]
+    set vdd [dict get $corner vdd]
+    set model [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+    set lines {}
+    lappend lines "* characterisation of $cell at [dict get $corner name], written by char/characterise.tcl"
+    lappend lines ".lib \"$model\" [dict get $corner process]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".include \"[dict get $options netlist]\""
+    lappend lines ""
+
+    # cell and supplies
+    lappend lines "xdut [lmap port $ports {node $port}] $cell"
+    foreach pin {VPWR VPB} {
+        lappend lines "[source_name $pin] [node $pin] 0 $vdd"
+    }
+    foreach pin {VGND VNB} {
+        lappend lines "[source_name $pin] [node $pin] 0 0"
+    }
+    foreach pin $inputs {
+        lappend lines "[source_name $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin $outputs {
+        lappend lines "c_[string tolower $pin] [node $pin] 0 1f"
+    }
+    lappend lines "" ".control"
+
+    # leakage in each input state
+    set vpwr [source_name VPWR]
+    set vpb [source_name VPB]
+    foreach state [vectors [llength $inputs]] {
+        foreach pin $inputs bit $state {
+            set value [level $bit $vdd]
+            lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 $value 1 $value \]"
+        }
+        lappend lines "op"
+        lappend lines "let leak = -$vdd * (i($vpwr) + i($vpb))"
+        lappend lines "echo \"leak [join $state {}] power=\$&leak\""
+        lappend lines "destroy all"
+    }
+
+    # arcs: each input edge pair at every grid point
+    set mid [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {$vdd * 0.2}]]
+    set high [format %.6g [expr {$vdd * 0.8}]]
+    set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
+    set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
+    if {[dict get $options settle] ne ""} {
+        set settle "[expr {[dict get $options settle] * 1e-9}]"
+    } else {
+        set settle "$settle_base + $settle_per_farad * \$load"
+    }
+    foreach arc $arcs {
+        lassign $arc name pin output others side sense
+        set load_cap "c_[string tolower $output]"
+        set in [node $pin]
+        set out [node $output]
+        set first [expr {$sense eq "negative_unate" ? "fall" : "rise"}]
+        set second [expr {$sense eq "negative_unate" ? "rise" : "fall"}]
+        lappend lines "* arc $name"
+        foreach other $others bit $side {
+            set value [level $bit $vdd]
+            lappend lines "alter @[source_name $other]\[pwl\] = \[ 0 $value 1 $value \]"
+        }
+        lappend lines "foreach slew $slews_s"
+        lappend lines "foreach load $loads_f"
+        lappend lines "let ramp = \$slew / 0.6"
+        lappend lines "let t0 = $start"
+        lappend lines "let t1 = t0 + ramp"
+        lappend lines "let t2 = t1 + $settle"
+        lappend lines "let t3 = t2 + ramp"
+        lappend lines "let tstop = t3 + $settle"
+        lappend lines "let tmax = 1e-12 + ramp / 200"
+        lappend lines "let tend = tstop - tmax"
+        lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]"
+        lappend lines "alter $load_cap = \$load"
+        lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
+        lappend lines "meas tran in1 trig v($in) val=$low rise=1 targ v($in) val=$high rise=1"
+        lappend lines "meas tran in2 trig v($in) val=$high fall=1 targ v($in) val=$low fall=1"
+        lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $first=1"
+        lappend lines "meas tran d2 trig v($in) val=$mid fall=1 targ v($out) val=$mid td=\$&t2 $second=1"
+        foreach edge {1 2} direction [list $first $second] {
+            if {$direction eq "rise"} {
+                lappend lines "meas tran s$edge trig v($out) val=$low [td $edge]rise=1 targ v($out) val=$high [td $edge]rise=1"
+            } else {
+                lappend lines "meas tran s$edge trig v($out) val=$high [td $edge]fall=1 targ v($out) val=$low [td $edge]fall=1"
+            }
+        }
+        lappend lines "meas tran qin1 integ i([source_name $pin]) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qin2 integ i([source_name $pin]) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran qpwr1 integ i($vpwr) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qpwr2 integ i($vpwr) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran qpb1 integ i($vpb) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qpb2 integ i($vpb) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran end1 find v($out) at=\$&t2"
+        lappend lines "meas tran end2 find v($out) at=\$&tend"
+        lappend lines "let window1 = t2 - t0"
+        lappend lines "let window2 = tstop - t2"
+        set fields {}
+        foreach field {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2} {
+            lappend fields "$field=\$&$field"
+        }
+        lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
+        lappend lines "destroy all"
+        lappend lines "end" "end"
+    }
+    lappend lines "echo \"done\"" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# measures of the second edge start at t2
+proc char::td {edge} {
+    expr {$edge == 2 ? "td=\$&t2 " : ""}
+}
+
+# arcs of the cell: one for each input, output and side state
+proc char::arcs {info inputs} {
+    set arcs {}
+    dict for {output function} [dict get $info outputs] {
+        foreach pin $inputs {
+            set index 0
+            foreach state [side_states $function $inputs $pin] {
+                lassign $state others side sense
+                lappend arcs [list "$pin:$output:$index" $pin $output $others $side $sense]
+                incr index
+            }
+        }
+    }
+    return $arcs
+}
+
+proc char::run_ngspice {out deck} {
+    file mkdir $out
+    set handle [open [file join $out char.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    set handle [open [file join $out .spiceinit] w]
+    puts $handle "set num_threads=1"
+    puts $handle "set ngbehavior=hsa"
+    puts $handle "set ng_nomodcheck"
+    puts $handle "set numdgt=10"
+    close $handle
+
+    set log [file join $out ngspice.log]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b char.sp >> $log 2>@1} message]
+    cd $here
+    if {$status && ![file exists $log]} {
+        fail "ngspice did not start: $message"
+    }
+    return [read_file $log]
+}
+
+proc char::point_name {cell corner arc slew load} {
+    format "%s at %s, arc %s, slew %.4g ns, load %.4g pF" $cell $corner $arc [expr {$slew * 1e9}] [expr {$load * 1e12}]
+}
+
+# results of the log, every one a number
+proc char::parse {log options inputs arcs} {
+    set cell [dict get $options cell]
+    set corner [dict get [dict get $options corner] name]
+    if {![regexp -line {^done$} $log]} {
+        fail "$cell at $corner: ngspice stopped before the end of the deck (see its log)"
+    }
+    set leakage {}
+    foreach {-> state value} [regexp -all -line -inline {^leak (\S+) power=(.*)$} $log] {
+        if {![is_number $value]} {
+            fail "$cell at $corner: no leakage figure in state $state"
+        }
+        dict set leakage $state $value
+    }
+    if {[dict size $leakage] != (1 << [llength $inputs])} {
+        fail "$cell at $corner: [dict size $leakage] leakage states in the log, not [expr {1 << [llength $inputs]}]"
+    }
+
+    set points {}
+    foreach line [regexp -all -line -inline {^arc .*$} $log] {
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields -> arc slew load
+        set name [point_name $cell $corner $arc $slew $load]
+        set values {}
+        foreach field [lrange $fields 4 end] {
+            if {![regexp {^([a-z0-9]+)=(.*)$} $field -> key value] || ![is_number $value]} {
+                fail "$name: no number for [lindex [split $field =] 0]"
+            }
+            dict set values $key $value
+        }
+        foreach key {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2} {
+            if {![dict exists $values $key]} {
+                fail "$name: no number for $key"
+            }
+        }
+        dict set points $arc $slew $load $values
+    }
+    set expected [expr {[llength [dict get $options slews]] * [llength [dict get $options loads]]}]
+    foreach arc $arcs {
+        set arc_name [lindex $arc 0]
+        set count 0
+        if {[dict exists $points $arc_name]} {
+            dict for {slew row} [dict get $points $arc_name] {
+                incr count [dict size $row]
+            }
+        }
+        if {$count != $expected} {
+            fail "$cell at $corner: arc $arc_name has $count grid points in the log, not $expected"
+        }
+    }
+    return [list $leakage $points]
+}
+
+proc char::grid_value {points arc slew load key} {
+    dict get $points $arc [format %g $slew] [format %g $load] $key
+}
+
+# tables and figures from the parsed log
+proc char::tables {options info inputs outputs arcs leakage points area} {
+    variable capacitance_point
+    set cell [dict get $options cell]
+    set corner [dict get $options corner]
+    set corner_name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set slews [dict get $options slews]
+    set loads [dict get $options loads]
+
+    # every point: output at its rail before the next edge
+    foreach arc $arcs {
+        lassign $arc name pin output others side sense
+        set after_first [expr {$sense eq "negative_unate" ? 0 : $vdd}]
+        set after_second [expr {$vdd - $after_first}]
+        foreach slew $slews {
+            foreach load $loads {
+                set ends [list [grid_value $points $name [expr {$slew * 1e-9}] [expr {$load * 1e-12}] end1] \
+                              [grid_value $points $name [expr {$slew * 1e-9}] [expr {$load * 1e-12}] end2]]
+                foreach value $ends target [list $after_first $after_second] {
+                    if {abs($value - $target) > 0.02 * $vdd} {
+                        fail "[point_name $cell $corner_name $name [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]: the output is at $value V, not settled at $target V before the next edge"
+                    }
+                }
+            }
+        }
+    }
+
+    # arcs of one input and output share a table, at the slowest side state of each point
+    set result_arcs {}
+    foreach pin $inputs {
+        foreach output $outputs {
+            set mine [lsearch -all -inline -glob $arcs "$pin:$output:*"]
+            if {[llength $mine] == 0} {
+                continue
+            }
+            set senses [lsort -unique [lmap arc $mine {lindex $arc 5}]]
+            if {[llength $senses] != 1} {
+                fail "$cell: $pin to $output is not unate, which the characteriser does not handle yet"
+            }
+            set sense [lindex $senses 0]
+            set tables {}
+            foreach slew $slews {
+                set rows {}
+                foreach load $loads {
+                    set s [expr {$slew * 1e-9}]
+                    set c [expr {$load * 1e-12}]
+                    foreach edge {rise fall} {
+                        # edge 1 is the rising input
+                        set number [expr {($sense eq "negative_unate") == ($edge eq "fall") ? 1 : 2}]
+                        set entries {}
+                        foreach arc $mine {
+                            set name [lindex $arc 0]
+                            lappend entries [list $arc [grid_value $points $name $s $c d$number]]
+                        }
+                        lassign [slowest $entries] arc delay
+                        lassign $arc name - - others side
+                        set transition [grid_value $points $name $s $c s$number]
+                        set charge [expr {[grid_value $points $name $s $c qpwr$number] + [grid_value $points $name $s $c qpb$number]}]
+                        set window [grid_value $points $name $s $c window$number]
+
+                        # leakage of the state the edge ends in
+                        set state {}
+                        foreach input $inputs {
+                            if {$input eq $pin} {
+                                lappend state [expr {$number == 1 ? 1 : 0}]
+                            } else {
+                                lappend state [lindex $side [lsearch -exact $others $input]]
+                            }
+                        }
+                        set energy [expr {-$vdd * $charge - [dict get $leakage [join $state {}]] * $window}]
+                        if {$edge eq "rise"} {
+                            set energy [expr {$energy - $c * $vdd * $vdd}]
+                        }
+                        dict lappend row_$edge delay [format %.6g [expr {$delay * 1e9}]]
+                        dict lappend row_$edge transition [format %.6g [expr {$transition * 1e9}]]
+                        dict lappend row_$edge power [format %.6g [expr {$energy * 1e12}]]
+                    }
+                }
+                foreach edge {rise fall} {
+                    dict lappend tables cell_$edge [dict get [set row_$edge] delay]
+                    dict lappend tables ${edge}_transition [dict get [set row_$edge] transition]
+                    dict lappend tables ${edge}_power [dict get [set row_$edge] power]
+                    unset row_$edge
+                }
+            }
+            dict set tables sense $sense
+            dict set result_arcs $pin:$output $tables
+        }
+    }
+
+    # input capacitance, charge over swing at one grid point
+    set pins {}
+    foreach pin $inputs {
+        set mine [lsearch -all -inline -glob $arcs "$pin:*"]
+        if {[llength $mine] == 0} {
+            fail "$cell: input $pin moves no output, so its capacitance is not measured"
+        }
+        lassign $capacitance_point slew_index load_index
+        set s [expr {[lindex $slews $slew_index] * 1e-9}]
+        set c [expr {[lindex $loads $load_index] * 1e-12}]
+        set name [lindex $mine 0 0]
+        set rise [expr {-[grid_value $points $name $s $c qin1] / $vdd * 1e12}]
+        set fall [expr {[grid_value $points $name $s $c qin2] / $vdd * 1e12}]
+        dict set pins $pin [dict create rise_capacitance [format %.6g $rise] fall_capacitance [format %.6g $fall] \
+            capacitance [format %.6g [expr {($rise + $fall) / 2}]]]
+    }
+
+    # the input edges themselves, for the ramp test
+    set input_slews {}
+    foreach arc $arcs {
+        set name [lindex $arc 0]
+        foreach slew $slews {
+            set s [expr {$slew * 1e-9}]
+            set c [expr {[lindex $loads 0] * 1e-12}]
+            dict set input_slews $name $slew [list \
+                [format %.6g [expr {[grid_value $points $name $s $c in1] * 1e9}]] \
+                [format %.6g [expr {[grid_value $points $name $s $c in2] * 1e9}]]]
+        }
+    }
+
+    # leakage in nW, by Liberty "when"
+    set leakage_nw {}
+    set total 0.0
+    foreach state [vectors [llength $inputs]] {
+        set value [format %.6g [expr {[dict get $leakage [join $state {}]] * 1e9}]]
+        dict set leakage_nw [when $inputs $state] $value
+        set total [expr {$total + $value}]
+    }
+
+    return [dict create \
+        cell $cell corner $corner_name process [dict get $corner process] \
+        vdd $vdd temp [dict get $corner temp] \
+        netlist [dict get $options netlist] \
+        slews $slews loads $loads area $area \
+        inputs $inputs outputs [dict get $info outputs] \
+        pins $pins arcs $result_arcs \
+        leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
+        input_slews $input_slews]
+}
+
+proc char::main {argv} {
+    variable supplies
+    set options [options $argv]
+    set cell [dict get $options cell]
+    set info [cell_info $cell]
+    set ports [subckt_ports [dict get $options netlist] $cell]
+    set outputs [dict keys [dict get $info outputs]]
+    set inputs {}
+    foreach port $ports {
+        if {$port ni $supplies && $port ni $outputs} {
+            lappend inputs $port
+        }
+    }
+    foreach pin [concat $outputs $supplies] {
+        if {$pin ni $ports} {
+            fail "the netlist of $cell has no port $pin"
+        }
+    }
+    set area [lef_area [dict get $info lef] $cell]
+    set arcs [arcs $info $inputs]
+
+    set out [dict get $options out]
+    file delete -force $out
+    set log [run_ngspice $out [deck $options $info $ports $inputs $outputs $arcs]]
+    lassign [parse $log $options $inputs $arcs] leakage points
+    set result [tables $options $info $inputs $outputs $arcs $leakage $points $area]
+    write_result [file join $out result.tcl] $result
+    puts "characterise: $cell at [dict get $options corner name] done"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "characterise: $message"
+        exit 1
+    }
+}

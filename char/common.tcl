@@ -1,0 +1,288 @@
+# Procedures shared by the characteriser, the Liberty and Verilog writers and the report.
+
+namespace eval char {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable supplies {VPWR VPB VGND VNB}
+    variable limits_file [file join $root signoff cells.limits.toml]
+}
+
+proc char::fail {message} {
+    return -code error -errorcode CHAR $message
+}
+
+proc char::is_number {text} {
+    expr {[string is double -strict $text] && $text eq [string trim $text] && ![string match -nocase *nan* $text] && ![string match -nocase *inf* $text]}
+}
+
+# corners of the locked specification
+proc char::read_corners {path} {
+    if {![file readable $path]} {
+        fail "cannot read the specification $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+
+    set corners {}
+    set current {}
+    set inside 0
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend corners [check_corner $current $path]
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current {}
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            fail "unparsed line in $path: $line"
+        }
+        set value [string trim $value]
+        if {[regexp {^"([^"]*)"$} $value -> inner]} {
+            set value $inner
+        } elseif {![is_number $value]} {
+            fail "unparsed value of $key in $path: $value"
+        }
+        dict set current $key $value
+    }
+    if {$inside} {
+        lappend corners [check_corner $current $path]
+    }
+    if {[llength $corners] == 0} {
+        fail "$path has no \[\[corner\]\]"
+    }
+    return $corners
+}
+
+proc char::check_corner {corner path} {
+    foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+            fail "a corner of $path has no $key"
+        }
+    }
+    if {[dict get $corner process] ni {tt ss ff sf fs}} {
+        fail "corner [dict get $corner name] of $path has an unknown process [dict get $corner process]"
+    }
+    foreach key {vdd temp} {
+        if {![is_number [dict get $corner $key]]} {
+            fail "corner [dict get $corner name] of $path has no number for $key"
+        }
+    }
+    return $corner
+}
+
+proc char::corner {name} {
+    variable limits_file
+    foreach corner [read_corners $limits_file] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+    }
+    fail "unknown corner $name: the specification names [join [lmap c [read_corners $limits_file] {dict get $c name}] {, }]"
+}
+
+# port order of the cell's .subckt
+proc char::subckt_ports {path cell} {
+    if {![file readable $path]} {
+        fail "no netlist $path: run signoff extract first"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text { } text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+            if {$name eq $cell} {
+                set ports [lsearch -all -inline -not -glob [regexp -all -inline {\S+} $ports] *=*]
+                if {[llength $ports] == 0} {
+                    fail "$path: .subckt $cell has no ports"
+                }
+                return $ports
+            }
+        }
+    }
+    fail "$path holds no .subckt $cell"
+}
+
+# cell area from a LEF, ours or the kit's
+proc char::lef_area {path cell} {
+    if {![file readable $path]} {
+        fail "cannot read LEF $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set start [string first "\nMACRO $cell\n" $text]
+    if {$start < 0} {
+        fail "$path has no MACRO $cell"
+    }
+    set end [string first "\nEND $cell" $text $start]
+    if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [string range $text $start $end] -> width height]} {
+        fail "MACRO $cell of $path has no SIZE"
+    }
+    return [format %.4f [expr {$width * $height}]]
+}
+
+# Liberty function to a Tcl expression over the array v
+proc char::function_expr {function inputs} {
+    if {![regexp {^[A-Za-z0-9_!&|^()+* ]+$} $function]} {
+        fail "function \"$function\" holds an operator the characteriser does not read"
+    }
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$name ni $inputs} {
+            fail "function \"$function\" names $name, which is not an input"
+        }
+    }
+    set expression [string map {& && | || + || * &&} $function]
+    regsub -all {[A-Za-z_][A-Za-z0-9_]*} $expression {$v(&)} expression
+    return $expression
+}
+
+proc char::evaluate {function inputs state} {
+    set expression [function_expr $function $inputs]
+    foreach name $inputs value $state {
+        set v($name) $value
+    }
+    expr "($expression) ? 1 : 0"
+}
+
+# every input vector, first input as the high bit
+proc char::vectors {count} {
+    set all {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set vector {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend vector [expr {($code >> $bit) & 1}]
+        }
+        lappend all $vector
+    }
+    return $all
+}
+
+# side states of the other inputs under which pin moves the output, with the sense of each
+proc char::side_states {function inputs pin} {
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states {}
+    foreach side [vectors [llength $others]] {
+        set low {}
+        set high {}
+        foreach name $inputs {
+            if {$name eq $pin} {
+                lappend low 0
+                lappend high 1
+            } else {
+                set value [lindex $side [lsearch -exact $others $name]]
+                lappend low $value
+                lappend high $value
+            }
+        }
+        set out_low [evaluate $function $inputs $low]
+        set out_high [evaluate $function $inputs $high]
+        if {$out_low != $out_high} {
+            set sense [expr {$out_high ? "positive_unate" : "negative_unate"}]
+            lappend states [list $others $side $sense]
+        }
+    }
+    return $states
+}
+
+# The delay of an arc is the slowest of its side states. Entries are {state delay}.
+proc char::slowest {entries} {
+    if {[llength $entries] == 0} {
+        fail "no side state to pick from"
+    }
+    set best [lindex $entries 0]
+    foreach entry [lrange $entries 1 end] {
+        if {[lindex $entry 1] > [lindex $best 1]} {
+            set best $entry
+        }
+    }
+    return $best
+}
+
+# Liberty "when" of one input vector
+proc char::when {inputs state} {
+    join [lmap name $inputs value $state {expr {$value ? $name : "!$name"}}] &
+}
+
+# characterisation result: a dict, one key a line
+proc char::write_result {path result} {
+    set handle [open $path.tmp w]
+    puts $handle "# generated by char/characterise.tcl"
+    dict for {key value} $result {
+        puts $handle [list $key $value]
+    }
+    close $handle
+    file rename -force $path.tmp $path
+}
+
+proc char::read_result {path} {
+    if {![file readable $path]} {
+        fail "no characterisation result $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set result {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line} count] || $count != 2} {
+            fail "garbled line in $path: [string range $line 0 60]"
+        }
+        dict set result {*}$line
+    }
+    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage} {
+        if {![dict exists $result $key]} {
+            fail "$path has no $key"
+        }
+    }
+    foreach key {vdd area} {
+        if {![is_number [dict get $result $key]]} {
+            fail "$path: $key is not a number"
+        }
+    }
+    set rows [llength [dict get $result slews]]
+    set columns [llength [dict get $result loads]]
+    dict for {key arc} [dict get $result arcs] {
+        foreach table {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+            if {![dict exists $arc $table]} {
+                fail "$path: arc $key has no $table"
+            }
+            set values [dict get $arc $table]
+            if {[llength $values] != $rows} {
+                fail "$path: $table of arc $key has [llength $values] rows, not $rows"
+            }
+            foreach row $values {
+                if {[llength $row] != $columns} {
+                    fail "$path: $table of arc $key has a row of [llength $row], not $columns"
+                }
+                foreach value $row {
+                    if {![is_number $value]} {
+                        fail "$path: $table of arc $key holds \"$value\", not a number"
+                    }
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc char::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}

@@ -1,0 +1,158 @@
+#!/usr/bin/env tclsh
+# Kit comparison report from the characterisation results of make lib.
+#   tclsh char/report.tcl OUT.md ?RESULTS_FOLDER?
+
+source [file join [file dirname [info script]] libread.tcl]
+source [file join [file dirname [info script]] cells.tcl]
+
+namespace eval char {
+    # grid points of the timing rows, as {slew_ns load_pF}, and of the energy row
+    variable report_points {{0.04 0.008} {0.15 0.032}}
+    variable energy_point {0.04 0.008}
+    variable report_corners {tt_025C_1v80 ss_100C_1v60}
+}
+
+proc char::kit_liberty {corner} {
+    file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib
+}
+
+proc char::grid_index {values value what} {
+    set index [lsearch -real $values $value]
+    if {$index < 0} {
+        fail "$what $value is not a grid point of the results"
+    }
+    return $index
+}
+
+# figure of a result at a grid point
+proc char::result_table {result arc table slew load} {
+    if {![dict exists $result arcs $arc $table]} {
+        fail "[dict get $result cell] at [dict get $result corner] has no $table for $arc"
+    }
+    set row [grid_index [dict get $result slews] $slew "slew"]
+    set column [grid_index [dict get $result loads] $load "load"]
+    lindex [dict get $result arcs $arc $table] $row $column
+}
+
+# the kit's own table at the same point, for the reference column
+proc char::kit_table {cell_group pin related table slew load} {
+    set pin_group [libread::group [lindex $cell_group 3] pin $pin]
+    if {$table in {rise_power fall_power}} {
+        foreach power [libread::groups [lindex $pin_group 3] internal_power] {
+            if {[libread::attribute [lindex $power 3] related_pin] eq $related} {
+                return [libread::lookup [libread::table [libread::group [lindex $power 3] $table *]] $slew $load]
+            }
+        }
+    } else {
+        foreach timing [libread::groups [lindex $pin_group 3] timing] {
+            if {[libread::attribute [lindex $timing 3] related_pin] eq $related} {
+                return [libread::lookup [libread::table [libread::group [lindex $timing 3] $table *]] $slew $load]
+            }
+        }
+    }
+    fail "the kit's Liberty has no $table from $related to $pin"
+}
+
+proc char::row {label ours kit reference digits} {
+    set ratio -
+    if {$kit != 0} {
+        set ratio [format %.2f [expr {double($ours) / $kit}]]
+    }
+    if {$reference ne ""} {
+        set reference [format %.${digits}f $reference]
+    }
+    format "| %s | %.${digits}f | %.${digits}f | %s | %s |" $label $ours $kit $ratio $reference
+}
+
+proc char::comparison {ours kit kit_group} {
+    variable report_points
+    variable energy_point
+    set cell [dict get $ours cell]
+    set kit_cell [dict get $kit cell]
+    set lines {}
+    lappend lines "| figure | $cell | $kit_cell | ratio | kit Liberty |" "|---|---|---|---|---|"
+    lappend lines [row "area (um2)" [dict get $ours area] [dict get $kit area] \
+        [libread::attribute [lindex $kit_group 3] area] 4]
+
+    dict for {pin figures} [dict get $ours pins] {
+        if {![dict exists $kit pins $pin]} {
+            fail "$kit_cell has no input $pin"
+        }
+        set pin_group [libread::group [lindex $kit_group 3] pin $pin]
+        lappend lines [row "$pin capacitance (fF)" [expr {[dict get $figures capacitance] * 1e3}] \
+            [expr {[dict get $kit pins $pin capacitance] * 1e3}] \
+            [expr {[libread::attribute [lindex $pin_group 3] capacitance] * 1e3}] 2]
+    }
+
+    dict for {arc tables} [dict get $ours arcs] {
+        lassign [split $arc :] related pin
+        foreach point $report_points {
+            lassign $point slew load
+            set where "$related to $pin at $slew ns, [expr {$load * 1e3}] fF"
+            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+                lappend lines [row "$table, $where (ps)" \
+                    [expr {[result_table $ours $arc $table $slew $load] * 1e3}] \
+                    [expr {[result_table $kit $arc $table $slew $load] * 1e3}] \
+                    [expr {[kit_table $kit_group $pin $related $table $slew $load] * 1e3}] 1]
+            }
+        }
+        lassign $energy_point slew load
+        set energy {}
+        foreach result [list $ours $kit] {
+            lappend energy [expr {([result_table $result $arc rise_power $slew $load]
+                                   + [result_table $result $arc fall_power $slew $load]) * 1e3}]
+        }
+        set reference [expr {([kit_table $kit_group $pin $related rise_power $slew $load]
+                              + [kit_table $kit_group $pin $related fall_power $slew $load]) * 1e3}]
+        lappend lines [row "rise plus fall energy, $related to $pin at $slew ns, [expr {$load * 1e3}] fF (fJ)" \
+            {*}$energy $reference 2]
+    }
+    lappend lines [row "mean leakage (nW)" [dict get $ours mean_leakage] [dict get $kit mean_leakage] \
+        [libread::attribute [lindex $kit_group 3] cell_leakage_power] 4]
+    return $lines
+}
+
+proc char::main {argv} {
+    variable cells
+    variable root
+    variable report_corners
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        fail "usage: tclsh char/report.tcl OUT.md ?RESULTS_FOLDER?"
+    }
+    set out [lindex $argv 0]
+    set folder [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root build char]}]
+
+    set lines {}
+    lappend lines "# Kit comparison" ""
+    lappend lines "Generated by char/report.tcl from the results of char/characterise.tcl (make lib); do not edit."
+    lappend lines "Both cells of a table were characterised the same way, on the netlists that"
+    lappend lines "`signoff extract` writes. The last column is the kit's own Liberty at the same"
+    lappend lines "point, a reference only, because the kit's tables come from another simulation."
+    dict for {cell info} $cells {
+        if {![dict exists $info kit]} {
+            continue
+        }
+        set kit_cell [dict get $info kit]
+        foreach corner $report_corners {
+            set ours [read_result [file join $folder $corner $cell result.tcl]]
+            set kit [read_result [file join $folder $corner $kit_cell result.tcl]]
+            set kit_group [libread::cell [kit_liberty $corner] $kit_cell]
+            lappend lines "" "## $cell against $kit_cell at $corner" ""
+            lappend lines {*}[comparison $ours $kit $kit_group]
+        }
+    }
+
+    file mkdir [file dirname $out]
+    set handle [open $out.tmp w]
+    puts $handle [join $lines \n]
+    close $handle
+    file rename -force $out.tmp $out
+    puts "report: $out"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "report: $message"
+        exit 1
+    }
+}
