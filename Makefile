@@ -1,17 +1,28 @@
 CELLS := dco_inv_1 dco_ring5
+LIB_CELLS := dco_inv_1
+KIT_CELLS := sky130_fd_sc_hd__inv_2
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
+TCLSH ?= tclsh
+JOBS ?= $(shell nproc)
 SHELL := bash
 
 # step with its time; the step's own exit status is kept
 timed = start=$$SECONDS; status=0; $(2) || status=$$?; echo "step $(1): $$((SECONDS - start)) s"; exit $$status
 
-.PHONY: all views test unit signoff ring5 clean
+CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl
+LIBS := $(foreach corner,$(CORNERS),build/lib/thorn_tick__$(corner).lib)
+VERILOG := $(foreach cell,$(LIB_CELLS),build/verilog/$(cell).v)
+RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
+
+.PHONY: all views lib lib-files reports test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views lib reports
 
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/xschem/$(cell).spice)
 
@@ -24,18 +35,52 @@ build/lef/%.lef: cells/$$*/$$*.mag flow/magic/views.tcl $(wildcard cells/*/*.mag
 build/xschem/%.spice: cells/$$*/$$*.sch flow/xschem/netlist.sh $(wildcard cells/*/*.sym)
 	flow/xschem/netlist.sh $*
 
+# Liberty and Verilog: extraction, then one characteriser process a cell and corner
+lib: views
+	@$(call timed,characterisation,$(MAKE) --no-print-directory -j$(JOBS) lib-files)
+
+lib-files: $(LIBS) $(VERILOG) $(RESULTS)
+
+build/extracted/done: $(foreach cell,$(LIB_CELLS),cells/$(cell)/$(cell).mag build/xschem/$(cell).spice) signoff/cells.toml
+	signoff extract signoff/cells.toml --out build/extracted/log $(LIB_CELLS) $(KIT_CELLS)
+	touch $@
+
+build/char/%/result.tcl: build/extracted/done $(CHAR_SOURCES) signoff/cells.limits.toml
+	$(TCLSH) char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*))
+
+build/lib/thorn_tick__%.lib: $(foreach cell,$(LIB_CELLS),build/char/%/$(cell)/result.tcl)
+	$(TCLSH) char/liberty.tcl $* $@ $^
+
+build/verilog/%.v: build/lib/thorn_tick__$(TYPICAL).lib char/verilog.tcl char/libread.tcl
+	$(TCLSH) char/verilog.tcl $< $* $@
+
+# kit comparison, from the same characterisation
+reports: lib
+	@$(MAKE) --no-print-directory build/reports/kit_comparison.md
+
+build/reports/kit_comparison.md: $(RESULTS) char/report.tcl char/libread.tcl
+	@test -n "$(PDK_ROOT)" || { echo "reports: PDK_ROOT is not set" >&2; exit 1; }
+	$(TCLSH) char/report.tcl $@
+
 # the ring layout is generated, and committed
 ring5:
 	rm -f cells/dco_ring5/dco_ring5.mag
 	cd cells/dco_ring5 && $(MAGIC) ../../flow/magic/ring5.tcl > /dev/null
 	test -s cells/dco_ring5/dco_ring5.mag
 
+# copy the built views over the committed ones
+refresh: views lib reports
+	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp build/reports/kit_comparison.md reports/
+
 test: unit signoff
 
-unit: views
+unit: views lib
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
-signoff: views
+signoff: views lib
 	@$(call timed,sign-off,signoff run signoff/cells.toml)
 
 clean:
