@@ -1,0 +1,161 @@
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = pathlib.Path(__file__).parent / "cases" / "char"
+BUILD = ROOT / "build" / "char"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+
+
+def tcl(script):
+    """Run a Tcl snippet with the characteriser's procedures loaded."""
+    source = f"source {ROOT / 'char/characterise.tcl'}\nsource {ROOT / 'char/libread.tcl'}\n"
+    guarded = f"if {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
+    return subprocess.run(["tclsh"], input=source + guarded, capture_output=True, text=True)
+
+
+def run(script, *args):
+    return subprocess.run(["tclsh", str(ROOT / "char" / script), *map(str, args)], capture_output=True, text=True)
+
+
+def result(cell, corner):
+    path = BUILD / corner / cell / "result.tcl"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make lib first")
+    return path
+
+
+# ngspice starts, read from the logs that make lib wrote
+@pytest.mark.parametrize("cell", ["dco_inv_1", "sky130_fd_sc_hd__inv_2"])
+def test_one_start_per_cell_and_corner(cell):
+    starts = 0
+    for corner in CORNERS:
+        result(cell, corner)
+        log = (BUILD / corner / cell / "ngspice.log").read_text()
+        starts += len(re.findall(r"^Circuit: ", log, re.M))
+    assert starts == 2
+
+
+# the deck's own input edge: 20% to 80% time equals the slew index
+@pytest.mark.parametrize("slew", ["0.01", "0.5"])
+def test_input_edge_matches_index(slew):
+    run_ = tcl(f"puts [dict get [char::read_result {result('dco_inv_1', 'tt_025C_1v80')}] input_slews A:Y:0 {slew}]")
+    assert run_.returncode == 0, run_.stderr
+    rising, falling = map(float, run_.stdout.split())
+    for measured in (rising, falling):
+        assert measured == pytest.approx(float(slew), rel=0.01)
+
+
+def test_missing_netlist(tmp_path):
+    run_ = run("characterise.tcl", "dco_inv_1", "tt_025C_1v80", "-netlist", tmp_path / "none.spice", "-out", tmp_path / "out")
+    assert run_.returncode == 1
+    assert "no netlist" in run_.stderr
+
+
+def test_garbled_netlist(tmp_path):
+    run_ = run("characterise.tcl", "dco_inv_1", "tt_025C_1v80", "-netlist", CASES / "garbled.spice", "-out", tmp_path / "out")
+    assert run_.returncode == 1
+    assert "holds no .subckt dco_inv_1" in run_.stderr
+
+
+def test_unknown_corner(tmp_path):
+    run_ = run("characterise.tcl", "dco_inv_1", "nocorner", "-out", tmp_path / "out")
+    assert run_.returncode == 1
+    assert "unknown corner nocorner" in run_.stderr
+
+
+def test_unknown_cell(tmp_path):
+    run_ = run("characterise.tcl", "nocell", "tt_025C_1v80", "-out", tmp_path / "out")
+    assert run_.returncode == 1
+    assert "knows no cell nocell" in run_.stderr
+
+
+# a load far past the table's top: the output never reaches half way within the window
+def test_measure_that_never_crosses(tmp_path):
+    netlist = ROOT / "build/extracted/dco_inv_1.spice"
+    run_ = run("characterise.tcl", "dco_inv_1", "tt_025C_1v80", "-netlist", netlist, "-out", tmp_path / "out",
+               "-slews", "0.04", "-loads", "50", "-settle", "1")
+    assert run_.returncode == 1
+    assert "dco_inv_1 at tt_025C_1v80, arc A:Y:0, slew 0.04 ns, load 50 pF: no number for d1" in run_.stderr
+    assert not (tmp_path / "out" / "result.tcl").exists()
+
+
+@pytest.mark.parametrize("case, message", [("no_vdd.toml", "has no vdd"), ("garbled_value.toml", "unparsed value of vdd")])
+def test_bad_specification(case, message):
+    run_ = tcl(f"char::read_corners {CASES / case}")
+    assert run_.returncode == 1
+    assert message in run_.stderr
+
+
+@pytest.mark.parametrize("entries", ["{first 0.120} {second 0.125}", "{second 0.125} {first 0.120}"])
+def test_slowest_side_state(entries):
+    run_ = tcl(f"puts [char::slowest {{{entries}}}]")
+    assert run_.returncode == 0, run_.stderr
+    assert run_.stdout.split() == ["second", "0.125"]
+
+
+def test_side_states_of_nand2b():
+    # Y = !(!A_N & B): A_N moves Y only with B high, B only with A_N low
+    run_ = tcl('puts [char::side_states "!(!A_N & B)" {A_N B} A_N]\nputs [char::side_states "!(!A_N & B)" {A_N B} B]')
+    assert run_.returncode == 0, run_.stderr
+    assert run_.stdout.splitlines() == ["{B 1 positive_unate}", "{A_N 0 negative_unate}"]
+
+
+def test_verilog_writer_refuses_missing_cell(tmp_path):
+    run_ = run("verilog.tcl", ROOT / "lib/thorn_tick__tt_025C_1v80.lib", "nocell", tmp_path / "nocell.v")
+    assert run_.returncode == 1
+    assert "has no cell nocell" in run_.stderr
+    assert not (tmp_path / "nocell.v").exists()
+
+
+def test_verilog_writer_refuses_garbled_liberty(tmp_path):
+    text = (ROOT / "lib/thorn_tick__tt_025C_1v80.lib").read_text()
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text[: len(text) // 2])
+    run_ = run("verilog.tcl", garbled, "dco_inv_1", tmp_path / "dco_inv_1.v")
+    assert run_.returncode == 1
+    assert not (tmp_path / "dco_inv_1.v").exists()
+
+
+def results_copy(tmp_path):
+    folder = tmp_path / "char"
+    for corner in CORNERS:
+        for cell in ["dco_inv_1", "sky130_fd_sc_hd__inv_2"]:
+            (folder / corner / cell).mkdir(parents=True)
+            shutil.copy(result(cell, corner), folder / corner / cell / "result.tcl")
+    return folder
+
+
+def test_report_from_results(tmp_path):
+    run_ = run("report.tcl", tmp_path / "report.md", results_copy(tmp_path))
+    assert run_.returncode == 0, run_.stderr
+    text = (tmp_path / "report.md").read_text()
+    assert text.count("## dco_inv_1 against sky130_fd_sc_hd__inv_2") == 2
+    assert "| area (um2) | 3.7536 | 3.7536 | 1.00 | 3.7536 |" in text
+
+
+@pytest.mark.parametrize("case, message", [(None, "no characterisation result"),
+                                           ("garbled_result.tcl", "not a number"),
+                                           ("short_result.tcl", "has no arcs")])
+def test_report_refuses_bad_result(tmp_path, case, message):
+    folder = results_copy(tmp_path)
+    target = folder / "tt_025C_1v80" / "dco_inv_1" / "result.tcl"
+    target.unlink()
+    if case:
+        shutil.copy(CASES / case, target)
+    run_ = run("report.tcl", tmp_path / "report.md", folder)
+    assert run_.returncode == 1
+    assert message in run_.stderr
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_liberty_merge_refuses_other_corner(tmp_path):
+    run_ = run("liberty.tcl", "tt_025C_1v80", tmp_path / "merged.lib",
+               result("dco_inv_1", "tt_025C_1v80"), result("sky130_fd_sc_hd__inv_2", "ss_100C_1v60"))
+    assert run_.returncode == 1
+    assert "is at corner ss_100C_1v60, not tt_025C_1v80" in run_.stderr
+    assert not (tmp_path / "merged.lib").exists()
