@@ -26,9 +26,31 @@ VPWR     inout      met1 rail
 =======  =========  =====================================
 
 The sign-off's extraction gives 1.80 fF of wiring capacitance, and its logic
-check finds the transistors agree with the Verilog model at tt and ss. The
-cell has no Liberty yet. The model in verilog/dco_inv_1.v is written by hand
-and has no delays until the Verilog writer makes it from Liberty.
+check finds the transistors agree with the Verilog model at tt and ss.
+
+The table below sets dco_inv_1 beside the kit's inv_2 at tt, both
+characterised by our characteriser on the netlists of ``signoff extract``
+(``make lib``, copied from reports/kit_comparison.md, which also holds ss).
+Delays and transitions are at an input slew of 0.04 ns and a load of 8 fF.
+
+===========================  =========  =======  =====
+figure                       dco_inv_1  inv_2    ratio
+===========================  =========  =======  =====
+area (um2)                   3.7536     3.7536   1.00
+A capacitance (fF)           4.44       4.70     0.95
+cell_rise (ps)               47.0       61.5     0.76
+cell_fall (ps)               40.8       35.1     1.16
+rise_transition (ps)         40.6       52.6     0.77
+fall_transition (ps)         28.5       23.0     1.24
+rise plus fall energy (fJ)   8.46       9.44     0.90
+mean leakage (nW)            0.511      0.0094   54
+===========================  =========  =======  =====
+
+dco_inv_1 has the same pfet width as inv_2 (2.0 um) but in svt, where inv_2
+uses hvt, and a narrower nfet (1.0 against 1.3 um). So dco_inv_1 rises faster
+and falls slower than inv_2, and its two edges are closer. It leaks 54 times
+as much, almost all of it with A high, through the svt pfet. That follows
+from the template's choice of svt devices.
 
 dco_ring5
 ---------

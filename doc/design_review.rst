@@ -5,8 +5,9 @@ This table lists the 13 findings of *Design review of the clock monitor cell
 plan*, how *Clock monitor cells for SKY130: architecture* answers each one,
 and the test or step of the plan's order of work that covers it.
 
-Only dco_inv_1, the reference ring dco_ring5 and the sign-off configuration
-are built so far, so most tests are named by the step that will build them.
+Only dco_inv_1, the reference ring dco_ring5, the characteriser and the
+sign-off configuration are built so far, so most tests are named by the step
+that will build them.
 
 Findings of the design review
 -----------------------------
@@ -79,7 +80,9 @@ Findings of the design review
      - medium
      - One ngspice process for each cell and corner loops over the grid and
        the bisections inside it.
-     - Step 2, with a unit test that bounds the number of ngspice starts.
+     - Built in step 2. tests/test_char.py counts the ngspice starts in the
+       logs of ``make lib``: one for each cell and corner. The bisections
+       come with tdc_dff_1 in step 4.
    * - 8
      - A loaded tdc_buf_1 simulates at about twice the first estimate, so the
        LSB stretch row and the sweep step rested on the wrong figure.
@@ -102,8 +105,11 @@ Findings of the design review
      - medium
      - Our characteriser also characterises the kit cells on their extracted
        netlists, and the kit's tables stay a reference column.
-     - Step 4, with a hand ngspice run of buf_1 and tdc_buf_1 at one grid
-       point that must match the report within 5%.
+     - Built in step 2 for dco_inv_1 and inv_2: both are characterised the
+       same way, reports/kit_comparison.md keeps the kit's tables in a
+       reference column, and tests/test_char_second_method.py simulates one
+       arc of each by a plain deck and matches the tables within 5%. The run
+       of buf_1 and tdc_buf_1 waits for step 4.
    * - 11
      - With the enable devices of dco_tinv_1 next to the output, the trim
        step at the top codes falls under the binding 1% at both corners.
@@ -130,6 +136,71 @@ Findings of the design review
        resolve.
      - Step 5, with the MTBF from a tau bisection at ss, stated in the design
        notes.
+
+Second round of the design review
+---------------------------------
+
+The second round of *Design review of the clock monitor cell plan* looked at
+the characteriser and the central cells (steps 2 to 4) and added findings 14
+to 18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or step
+   * - 14
+     - An input ramp whose whole length equals the slew index is 17% to 26%
+       fast by the 20% to 80% thresholds, far past the arcs check's 5%, and a
+       hand deck written the same way would hide it.
+     - high
+     - The ramp runs rail to rail in index / 0.6, and the Liberty header
+       carries the kit's thresholds and a ramp driver waveform. The
+       second-method deck takes its ramp from that header.
+     - Built in step 2. tests/test_char.py reads the deck's own measure of
+       its input edge at 0.01 and 0.5 ns (within 1% of the index), and
+       tests/test_char_second_method.py builds its ramp from the header.
+   * - 15
+     - Taking the load's C x V^2 off both edges makes the rise plus fall
+       energy negative, and the sign-off's energy check fails on every cell.
+     - high
+     - Rise plus fall energy is the supply energy less leakage less
+       C x V^2 once, on the edge where the supply charges the load.
+     - Built in step 2. tests/test_char_second_method.py compares one rise
+       plus fall energy of dco_inv_1 with supply energy less C x V^2 from a
+       plain deck, within 10%. The sign-off's arcs check passes energy at
+       both corners.
+   * - 16
+     - A trim inverter on stage 0's node fights the disabled NAND and keeps
+       the ring running with the enable low.
+     - high
+     - No trim inverter on stage 0's node. The trim sweep holds code 15 with
+       dco_en low for 5 ns at tt and ss.
+     - Step 3 for the stop case of the sweep, step 6 for spec row dco_stops.
+   * - 17
+     - Sequential characterisation done naively takes 11 to 41 minutes on 2
+       cores against 8 for the whole library.
+     - medium
+     - 3 x 3 constraint tables at the kit's points, bisections with a fixed
+       step count from the neighbour's result, states preset with .ic, and
+       flip-flops first in the pool. Start counts are read from the logs of
+       ``make lib``.
+     - Step 4, with the time of ``make lib`` on 2 cores printed by CI. In
+       step 2 it took 19 s for dco_inv_1 and inv_2 at both corners.
+   * - 18
+     - Sizing the TDC buffer on the schematic misses the 18% that extraction
+       adds, and a second method between a schematic line and extracted
+       Liberty spends most of its 25% on extraction.
+     - medium
+     - The schematic line is for sizing only, aiming at about 42 ps. The
+       line is simulated again on the extracted netlists for the design notes
+       and the second method.
+     - Step 4, with the line bench on the extracted netlists and the LSB
+       second-method test.
 
 Second review of the plan
 -------------------------

@@ -13,18 +13,27 @@ So far the library holds one row cell, `dco_inv_1`, the inverter of the DCO
 stages, and the reference ring `dco_ring5`, five `dco_inv_1` in a ring with a
 kit tap cell at each end. Both pass DRC, abutment, LVS, the LEF check and the
 originality check of the sign-off, and the ring runs at 3.15 GHz with a
-2.02 V swing at tt after extraction. The cell frame is described in
+2.02 V swing at tt after extraction. dco_inv_1 has Liberty at tt and ss from
+our own Tcl characteriser, which the sign-off's liberty and arcs checks pass,
+and a Verilog model written from that Liberty. The cell frame is described in
 [doc/template.rst](doc/template.rst), the cells and the ring in
-[doc/cells.rst](doc/cells.rst), and the review of the plan in
-[doc/design_review.rst](doc/design_review.rst).
+[doc/cells.rst](doc/cells.rst), the characteriser in
+[doc/characterisation.rst](doc/characterisation.rst), and the review of the
+plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
 ```
-make          # every view of every cell: SPICE, LEF and GDS from Magic, schematic netlists from xschem
+make          # every view: Magic and xschem views, then make lib and the kit comparison report
 make test     # our own unit tests, then signoff run signoff/cells.toml
 ```
 
+`make lib` extracts the cells with `signoff extract`, characterises each cell
+at each corner in one ngspice process, as many at once as there are cores,
+and writes the Liberty files and the Verilog models into build/.
+`make refresh` copies the built LEF, Liberty, Verilog and kit comparison
+report over the committed ones. The sign-off holds the committed LEF, Liberty
+and Verilog equal to a fresh build.
 `make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
 from `flow/magic/ring5.tcl`.
 
@@ -46,7 +55,8 @@ These are used where they are installed on the machine, with the kit under
 | Magic 8.3 | layout, extraction, LEF and GDS, with the kit's sky130A.magicrc |
 | xschem 3.4 | schematics and symbols, netlisted in batch |
 | netgen 1.5 | LVS, run by `signoff` |
-| ngspice 45 | the ring bench, run by `signoff` |
+| ngspice 45 | the characteriser, and the ring bench run by `signoff` |
+| tclsh 8.6 | the characteriser, the Liberty and Verilog writers and the report |
 | KLayout 0.30 | the kit's DRC deck, run by `signoff` |
 | Python 3 and pytest | bench scripts and unit tests |
 
@@ -60,7 +70,9 @@ and netgen. pytest is installed from PyPI by `.ci/run` where it is missing.
 | path | contents |
 |---|---|
 | cells/CELL/ | CELL.mag, CELL.sch, CELL.sym |
-| lef/, verilog/ | committed views |
+| lef/, lib/, verilog/ | committed views |
+| char/ | the Tcl characteriser, the Liberty and Verilog writers and the kit comparison report |
+| reports/ | short generated reports |
 | flow/magic/, flow/xschem/ | batch scripts for Magic and xschem |
 | benches/ | ngspice decks and bench scripts |
 | signoff/ | cells.toml, the locked cells.limits.toml, pending |
