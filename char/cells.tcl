@@ -1,5 +1,4 @@
-# Cells that the characteriser knows: output functions in Liberty syntax, the kit
-# cell each of ours is compared with, and the LEF that gives the area.
+# Output functions in Liberty syntax, and the kit cell that each of ours is compared with
 
 namespace eval char {
     variable cells {

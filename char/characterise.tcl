@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Characterise one cell at one corner in a single ngspice process.
-#   tclsh char/characterise.tcl CELL CORNER ?-netlist FILE? ?-out DIR? ?-slews NS...? ?-loads PF...? ?-settle NS?
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] cells.tcl]
@@ -19,6 +18,9 @@ namespace eval char {
 
     # the first edge starts here, from the operating point
     variable start 1e-10
+
+    # figures printed for every grid point; 1 and 2 are the rising and the falling input edge
+    variable measures {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2}
 }
 
 proc char::usage {} {
@@ -29,7 +31,7 @@ proc char::options {argv} {
     variable root
     variable slews
     variable loads
-    if {[llength $argv] < 2} {
+    if {[llength $argv] < 2 || [llength $argv] % 2} {
         usage
     }
     lassign $argv cell corner_name
@@ -47,6 +49,11 @@ proc char::options {argv} {
             -loads {dict set options loads $value}
             -settle {dict set options settle $value}
             default {usage}
+        }
+    }
+    foreach key {slews loads} {
+        if {[llength [dict get $options $key]] == 0} {
+            fail "$key must hold at least one value"
         }
     }
     foreach key {slews loads settle} {
@@ -73,7 +80,13 @@ proc char::level {bit vdd} {
     expr {$bit ? $vdd : 0}
 }
 
+# an input held at one level
+proc char::hold {pin value} {
+    return "alter @[source_name $pin]\[pwl\] = \[ 0 $value 1 $value \]"
+}
+
 proc char::deck {options info ports inputs outputs arcs} {
+    variable measures
     variable start
     variable settle_base
     variable settle_per_farad
@@ -110,8 +123,7 @@ proc char::deck {options info ports inputs outputs arcs} {
     set vpb [source_name VPB]
     foreach state [vectors [llength $inputs]] {
         foreach pin $inputs bit $state {
-            set value [level $bit $vdd]
-            lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 $value 1 $value \]"
+            lappend lines [hold $pin [level $bit $vdd]]
         }
         lappend lines "op"
         lappend lines "let leak = -$vdd * (i($vpwr) + i($vpb))"
@@ -139,8 +151,7 @@ proc char::deck {options info ports inputs outputs arcs} {
         set second [expr {$sense eq "negative_unate" ? "rise" : "fall"}]
         lappend lines "* arc $name"
         foreach other $others bit $side {
-            set value [level $bit $vdd]
-            lappend lines "alter @[source_name $other]\[pwl\] = \[ 0 $value 1 $value \]"
+            lappend lines [hold $other [level $bit $vdd]]
         }
         lappend lines "foreach slew $slews_s"
         lappend lines "foreach load $loads_f"
@@ -176,10 +187,7 @@ proc char::deck {options info ports inputs outputs arcs} {
         lappend lines "meas tran end2 find v($out) at=\$&tend"
         lappend lines "let window1 = t2 - t0"
         lappend lines "let window2 = tstop - t2"
-        set fields {}
-        foreach field {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2} {
-            lappend fields "$field=\$&$field"
-        }
+        set fields [lmap field $measures {string cat $field = \$& $field}]
         lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
         lappend lines "destroy all"
         lappend lines "end" "end"
@@ -210,16 +218,8 @@ proc char::arcs {info inputs} {
 }
 
 proc char::run_ngspice {out deck} {
-    file mkdir $out
-    set handle [open [file join $out char.sp] w]
-    puts -nonewline $handle $deck
-    close $handle
-    set handle [open [file join $out .spiceinit] w]
-    puts $handle "set num_threads=1"
-    puts $handle "set ngbehavior=hsa"
-    puts $handle "set ng_nomodcheck"
-    puts $handle "set numdgt=10"
-    close $handle
+    write_file [file join $out char.sp] $deck
+    write_file [file join $out .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
     set log [file join $out ngspice.log]
     set ::env(OMP_NUM_THREADS) 1
@@ -239,6 +239,7 @@ proc char::point_name {cell corner arc slew load} {
 
 # results of the log, every one a number
 proc char::parse {log options inputs arcs} {
+    variable measures
     set cell [dict get $options cell]
     set corner [dict get [dict get $options corner] name]
     if {![regexp -line {^done$} $log]} {
@@ -267,7 +268,7 @@ proc char::parse {log options inputs arcs} {
             }
             dict set values $key $value
         }
-        foreach key {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2} {
+        foreach key $measures {
             if {![dict exists $values $key]} {
                 fail "$name: no number for $key"
             }
@@ -465,9 +466,4 @@ proc char::main {argv} {
     puts "characterise: $cell at [dict get $options corner name] done"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message]} {
-        puts stderr "characterise: $message"
-        exit 1
-    }
-}
+char::entry characterise [info script] $argv

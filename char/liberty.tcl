@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Merge characterisation results of one corner into a Liberty library.
-#   tclsh char/liberty.tcl CORNER OUT.lib RESULT...
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -193,17 +192,8 @@ proc char::main {argv} {
     }
     lappend lines "\}"
 
-    file mkdir [file dirname $out]
-    set handle [open $out.tmp w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $out.tmp $out
+    write_file $out [join $lines \n]\n
     puts "liberty: $out"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message]} {
-        puts stderr "liberty: $message"
-        exit 1
-    }
-}
+char::entry liberty [info script] $argv

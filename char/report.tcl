@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Kit comparison report from the characterisation results of make lib.
-#   tclsh char/report.tcl OUT.md ?RESULTS_FOLDER?
 
 source [file join [file dirname [info script]] libread.tcl]
 source [file join [file dirname [info script]] cells.tcl]
@@ -142,17 +141,8 @@ proc char::main {argv} {
         }
     }
 
-    file mkdir [file dirname $out]
-    set handle [open $out.tmp w]
-    puts $handle [join $lines \n]
-    close $handle
-    file rename -force $out.tmp $out
+    write_file $out [join $lines \n]\n
     puts "report: $out"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message]} {
-        puts stderr "report: $message"
-        exit 1
-    }
-}
+char::entry report [info script] $argv

@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
 # Verilog model of one cell from its typical-corner Liberty.
-#   tclsh char/verilog.tcl LIB CELL OUT.v
 
 source [file join [file dirname [info script]] libread.tcl]
 
@@ -99,17 +98,8 @@ proc char::main {argv} {
     }
     lassign $argv path cell out
     set text [verilog $path $cell]
-    file mkdir [file dirname $out]
-    set handle [open $out.tmp w]
-    puts -nonewline $handle $text
-    close $handle
-    file rename -force $out.tmp $out
+    write_file $out $text
     puts "verilog: $out"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {char::main $argv} message]} {
-        puts stderr "verilog: $message"
-        exit 1
-    }
-}
+char::entry verilog [info script] $argv
