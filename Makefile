@@ -59,7 +59,6 @@ reports: lib
 	@$(MAKE) --no-print-directory build/reports/kit_comparison.md
 
 build/reports/kit_comparison.md: $(RESULTS) char/report.tcl char/libread.tcl
-	@test -n "$(PDK_ROOT)" || { echo "reports: PDK_ROOT is not set" >&2; exit 1; }
 	$(TCLSH) char/report.tcl $@
 
 # the ring layout is generated, and committed

@@ -1,9 +1,11 @@
 Design review
 =============
 
-This table lists the 13 findings of *Design review of the clock monitor cell
-plan*, how *Clock monitor cells for SKY130: architecture* answers each one,
-and the test or step of the plan's order of work that covers it.
+These tables list the findings of the first two rounds of *Design review of
+the clock monitor cell plan* (1 to 13, then 14 to 18), how *Clock monitor
+cells for SKY130: architecture* answers each one, and the test or step of
+the plan's order of work that covers it. The third round (findings 19 to 22)
+is entered with the routed block in step 5.
 
 Only dco_inv_1, the reference ring dco_ring5, the characteriser and the
 sign-off configuration are built so far, so most tests are named by the step
