@@ -338,7 +338,6 @@ proc char::tables {options info inputs outputs arcs leakage points area} {
             set sense [lindex $senses 0]
             set tables {}
             foreach slew $slews {
-                set rows {}
                 foreach load $loads {
                     set s [expr {$slew * 1e-9}]
                     set c [expr {$load * 1e-12}]

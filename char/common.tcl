@@ -249,14 +249,26 @@ proc char::read_result {path} {
         }
         dict set result {*}$line
     }
-    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage} {
+    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage} {
         if {![dict exists $result $key]} {
             fail "$path has no $key"
         }
     }
-    foreach key {vdd area} {
+    foreach key {vdd area mean_leakage} {
         if {![is_number [dict get $result $key]]} {
             fail "$path: $key is not a number"
+        }
+    }
+    dict for {when value} [dict get $result leakage] {
+        if {![is_number $value]} {
+            fail "$path: leakage when $when is not a number"
+        }
+    }
+    dict for {pin figures} [dict get $result pins] {
+        foreach key {capacitance rise_capacitance fall_capacitance} {
+            if {![dict exists $figures $key] || ![is_number [dict get $figures $key]]} {
+                fail "$path: $key of pin $pin is not a number"
+            }
         }
     }
     set rows [llength [dict get $result slews]]

@@ -138,15 +138,28 @@ def test_report_from_results(tmp_path):
     assert "| area (um2) | 3.7536 | 3.7536 | 1.00 | 3.7536 |" in text
 
 
-@pytest.mark.parametrize("case, message", [(None, "no characterisation result"),
-                                           ("garbled_result.tcl", "not a number"),
-                                           ("short_result.tcl", "has no arcs")])
-def test_report_refuses_bad_result(tmp_path, case, message):
+# each damage names one edit of a good result; None removes the file
+DAMAGE = {
+    "missing": (None, None, "no characterisation result"),
+    "table entry": ("cell_rise {{0.", "cell_rise {{0.x", "not a number"),
+    "no arcs": ("\narcs ", "\nnot_arcs ", "has no arcs"),
+    "leakage": ("\nmean_leakage ", "\nmean_leakage nW", "mean_leakage is not a number"),
+    "capacitance": ("{rise_capacitance ", "{rise_capacitance none", "rise_capacitance of pin A is not a number"),
+    "unbalanced": ("\npins {", "\npins {{", "garbled line"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGE)
+def test_report_refuses_bad_result(tmp_path, damage):
+    old, new, message = DAMAGE[damage]
     folder = results_copy(tmp_path)
     target = folder / "tt_025C_1v80" / "dco_inv_1" / "result.tcl"
-    target.unlink()
-    if case:
-        shutil.copy(CASES / case, target)
+    if old is None:
+        target.unlink()
+    else:
+        text = target.read_text()
+        assert old in text
+        target.write_text(text.replace(old, new, 1))
     run_ = run("report.tcl", tmp_path / "report.md", folder)
     assert run_.returncode == 1
     assert message in run_.stderr

@@ -20,27 +20,31 @@ def header_value(text, name):
     return float(found[1])
 
 
+def table_body(body):
+    """index_1, index_2 and rows of one Liberty table's body."""
+    body = body.replace("\\\n", " ")
+    index_1 = [float(v) for v in re.search(r'index_1\s*\(\s*"([^"]*)"', body)[1].split(",")]
+    index_2 = [float(v) for v in re.search(r'index_2\s*\(\s*"([^"]*)"', body)[1].split(",")]
+    values = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)[1]
+    rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', values)]
+    return index_1, index_2, rows
+
+
 def ramp_from_header(text, slew):
     """Whole ramp time (ns) at a slew index, from normalized_driver_waveform."""
     group = re.search(r"normalized_driver_waveform\s*\(.*?\)\s*\{(.*?)\}", text, re.S)
     assert group, "the Liberty header has no normalized_driver_waveform"
-    body = group[1].replace("\\\n", " ")
-    index_1 = [float(v) for v in re.search(r'index_1\s*\(\s*"([^"]*)"', body)[1].split(",")]
-    index_2 = [float(v) for v in re.search(r'index_2\s*\(\s*"([^"]*)"', body)[1].split(",")]
-    rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", body, re.S)[1])]
+    index_1, index_2, rows = table_body(group[1])
     assert index_2[0] == 0 and index_2[-1] == 1
     return rows[index_1.index(slew)][-1]
 
 
 def liberty_table(text, cell, table):
-    """One table of the cell's only timing or internal_power group, as (index_1, index_2, rows)."""
+    """The entry at SLEW and LOAD of one table of the cell's only timing or internal_power group."""
     start = text.index(f'cell ("{cell}")')
     found = re.search(rf"{table}\s*\(\s*\"\w+\"\s*\)\s*\{{(.*?)\}}", text[start:], re.S)
     assert found, f"{cell} has no {table}"
-    body = found[1].replace("\\\n", " ")
-    index_1 = [float(v) for v in re.search(r'index_1\s*\(\s*"([^"]*)"', body)[1].split(",")]
-    index_2 = [float(v) for v in re.search(r'index_2\s*\(\s*"([^"]*)"', body)[1].split(",")]
-    rows = [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", body, re.S)[1])]
+    index_1, index_2, rows = table_body(found[1])
     return rows[index_1.index(SLEW)][index_2.index(LOAD)]
 
 
