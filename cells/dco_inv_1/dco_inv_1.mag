@@ -13,7 +13,7 @@ rect 27 297 249 497
 << scnmos >>
 rect 80 47 110 147
 rect 166 47 196 147
-<< scpmos >>
+<< scpmoshvt >>
 rect 80 297 110 497
 rect 166 297 196 497
 << ndiffc >>
@@ -77,6 +77,7 @@ string FIXED_BBOX 0 0 276 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 250 276 544
 string MASKHINTS_NPC 0 195 276 269
 string MASKHINTS_NSDM 0 -38 276 203
 string MASKHINTS_PSDM 0 271 276 582

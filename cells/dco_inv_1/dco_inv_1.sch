@@ -22,7 +22,7 @@ C {devices/iopin.sym} 520 -200 0 0 {name=p3 lab=VNB}
 C {devices/iopin.sym} 520 -320 0 0 {name=p4 lab=VPB}
 C {devices/iopin.sym} 520 -380 0 0 {name=p5 lab=VPWR}
 C {devices/opin.sym} 520 -260 0 0 {name=p6 lab=Y}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 0 {name=M2
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 -320 0 0 {name=M2
 W=2.0
 L=0.15
 nf=2
@@ -33,7 +33,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1

@@ -12,8 +12,8 @@ C {devices/iopin.sym} 0 -280 0 0 {name=p_VNB lab=VNB}
 C {devices/iopin.sym} 0 -240 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} 0 -200 0 0 {name=p_VPWR lab=VPWR}
 C {devices/opin.sym} 0 -160 0 0 {name=p_Y lab=Y}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M1
-W=0.42
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=M1
+W=1.0
 L=0.15
 nf=1
 mult=1
@@ -23,7 +23,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l11 lab=A_N}
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l12 lab=VPWR}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l13 lab=anb}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l14 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2
-W=0.42
+W=0.65
 L=0.15
 nf=1
 mult=1
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 180 -100 0 0 {name=l21 lab=A_N}
 C {devices/lab_pin.sym} 220 -130 0 1 {name=l22 lab=anb}
 C {devices/lab_pin.sym} 220 -70 0 1 {name=l23 lab=VGND}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l24 lab=VNB}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=M3
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 -300 0 0 {name=M3
 W=1.0
 L=0.15
 nf=1
@@ -59,14 +59,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -300 0 0 {name=l31 lab=anb}
 C {devices/lab_pin.sym} 520 -330 0 1 {name=l32 lab=VPWR}
 C {devices/lab_pin.sym} 520 -270 0 1 {name=l33 lab=Y}
 C {devices/lab_pin.sym} 520 -300 0 1 {name=l34 lab=VPB}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=M4
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 -300 0 0 {name=M4
 W=1.0
 L=0.15
 nf=1
@@ -77,7 +77,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 680 -300 0 0 {name=l41 lab=B}
