@@ -6,8 +6,25 @@ namespace eval char {
             outputs {Y "!A"}
             kit sky130_fd_sc_hd__inv_2
         }
+        dco_tinv_1 {
+            outputs {Z "!A"}
+            three_state {Z "!EN"}
+            kit sky130_fd_sc_hd__einvp_1
+            kit_pins {EN TE}
+        }
+        dco_nand2b_1 {
+            outputs {Y "!(!A_N & B)"}
+            kit sky130_fd_sc_hd__nand2b_1
+        }
         sky130_fd_sc_hd__inv_2 {
             outputs {Y "!A"}
+        }
+        sky130_fd_sc_hd__einvp_1 {
+            outputs {Z "!A"}
+            three_state {Z "!TE"}
+        }
+        sky130_fd_sc_hd__nand2b_1 {
+            outputs {Y "!(!A_N & B)"}
         }
     }
 }
@@ -19,6 +36,7 @@ proc char::cell_info {cell} {
         fail "the characteriser knows no cell $cell"
     }
     set info [dict get $cells $cell]
+    dict set info name $cell
     if {[string match sky130_fd_sc_hd__* $cell]} {
         dict set info lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     } else {

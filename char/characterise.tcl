@@ -11,7 +11,7 @@ namespace eval char {
 
     # time after each input edge for the output to settle: base plus a share of the load
     variable settle_base 1e-9
-    variable settle_per_farad 4e4
+    variable settle_per_farad 8e4
 
     # input pin capacitance is taken at this grid point (slew index, load index)
     variable capacitance_point {2 0}
@@ -21,6 +21,17 @@ namespace eval char {
 
     # figures printed for every grid point; 1 and 2 are the rising and the falling input edge
     variable measures {in1 in2 d1 d2 s1 s2 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2}
+
+    # an enable arc has one output edge; a disable is timed by the output current; off is the output capacitance
+    variable enable_measures {in1 in2 d1 s1 qin1 qin2 qpwr1 qpwr2 qpb1 qpb2 end1 end2 window1 window2}
+    variable disable_measures {tin toff dz ion}
+    variable off_measures {qz1 qz2}
+
+    # the disable delay ends when the output current falls to this share of its value
+    variable off_share 0.1
+
+    # a three-state output is brought to the other rail before the enable edge, and let go this early
+    variable release 2e-11
 }
 
 proc char::usage {} {
@@ -116,6 +127,16 @@ proc char::deck {options info ports inputs outputs arcs} {
     foreach pin $outputs {
         lappend lines "c_[string tolower $pin] [node $pin] 0 1f"
     }
+    set three_state [three_state $info]
+    if {[dict size $three_state] > 0} {
+        lappend lines ".model sw_hold sw vt=0.5 vh=0.1 ron=1 roff=1e15"
+    }
+    foreach pin [dict keys $three_state] {
+        set name [string tolower $pin]
+        lappend lines "s_hold_$name [node $pin] n_hold_$name n_sw_$name 0 sw_hold"
+        lappend lines "v_hold_$name n_hold_$name 0 pwl(0 0 1 0)"
+        lappend lines "v_sw_$name n_sw_$name 0 pwl(0 0 1 0)"
+    }
     lappend lines "" ".control"
 
     # leakage in each input state
@@ -143,7 +164,10 @@ proc char::deck {options info ports inputs outputs arcs} {
         set settle "$settle_base + $settle_per_farad * \$load"
     }
     foreach arc $arcs {
-        lassign $arc name pin output others side sense
+        lassign $arc name pin output others side sense kind
+        if {$kind ne "combinational"} {
+            continue
+        }
         set load_cap "c_[string tolower $output]"
         set in [node $pin]
         set out [node $output]
@@ -192,8 +216,146 @@ proc char::deck {options info ports inputs outputs arcs} {
         lappend lines "destroy all"
         lappend lines "end" "end"
     }
+    lappend lines {*}[three_state_deck $options $info $inputs $arcs $settle]
     lappend lines "echo \"done\"" ".endc" ".end"
     return [join $lines \n]\n
+}
+
+# enable and disable arcs, and the output capacitance with the driver off
+proc char::three_state_deck {options info inputs arcs settle} {
+    variable enable_measures
+    variable disable_measures
+    variable off_measures
+    variable off_share
+    variable release
+    variable start
+    variable settle_base
+    variable capacitance_point
+    set vdd [dict get $options corner vdd]
+    set mid [format %.6g [expr {$vdd / 2.0}]]
+    set low [format %.6g [expr {$vdd * 0.2}]]
+    set high [format %.6g [expr {$vdd * 0.8}]]
+    set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
+    set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
+    set vpwr [source_name VPWR]
+    set vpb [source_name VPB]
+
+    set lines {}
+    foreach arc $arcs {
+        lassign $arc name pin output others side sense kind level
+        if {$kind ne "three_state"} {
+            continue
+        }
+        set o [string tolower $output]
+        set in [node $pin]
+        set out [node $output]
+        set other [expr {$level ? 0 : $vdd}]
+        set edge [expr {$level ? "rise" : "fall"}]
+
+        # enable from the other rail, then disable
+        lappend lines "* enable arc $name"
+        foreach input $others bit $side {
+            lappend lines [hold $input [level $bit $vdd]]
+        }
+        lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 $other 1 $other \]"
+        lappend lines "foreach slew $slews_s"
+        lappend lines "foreach load $loads_f"
+        lappend lines "let ramp = \$slew / 0.6"
+        lappend lines "let t0 = $start"
+        lappend lines "let t1 = t0 + ramp"
+        lappend lines "let t2 = t1 + $settle"
+        lappend lines "let t3 = t2 + ramp"
+        lappend lines "let tstop = t3 + $settle"
+        lappend lines "let tmax = 1e-12 + ramp / 200"
+        lappend lines "let tend = tstop - tmax"
+        lappend lines "let free = t0 - $release"
+        lappend lines "let freed = free + 1e-12"
+        lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 1 \$&free 1 \$&freed 0 \]"
+        lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]"
+        lappend lines "alter c_$o = \$load"
+        lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
+        lappend lines "meas tran in1 trig v($in) val=$low rise=1 targ v($in) val=$high rise=1"
+        lappend lines "meas tran in2 trig v($in) val=$high fall=1 targ v($in) val=$low fall=1"
+        lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $edge=1"
+        if {$level} {
+            lappend lines "meas tran s1 trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
+        } else {
+            lappend lines "meas tran s1 trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
+        }
+        lappend lines "meas tran qin1 integ i([source_name $pin]) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qin2 integ i([source_name $pin]) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran qpwr1 integ i($vpwr) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qpwr2 integ i($vpwr) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran qpb1 integ i($vpb) from=\$&t0 to=\$&t2"
+        lappend lines "meas tran qpb2 integ i($vpb) from=\$&t2 to=\$&tstop"
+        lappend lines "meas tran end1 find v($out) at=\$&t2"
+        lappend lines "meas tran end2 find v($out) at=\$&tend"
+        lappend lines "let window1 = t2 - t0"
+        lappend lines "let window2 = tstop - t2"
+        set fields [lmap field $enable_measures {string cat $field = \$& $field}]
+        lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
+        lappend lines "destroy all"
+        lappend lines "end" "end"
+
+        # disable: the output is held at mid-rail, so the driver's current shows when it turns off
+        lappend lines "* disable arc $name"
+        lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 $mid 1 $mid \]"
+        lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 1 1 1 \]"
+        lappend lines "alter c_$o = [lindex $loads_f 0]"
+        lappend lines "foreach slew $slews_s"
+        lappend lines "let ramp = \$slew / 0.6"
+        lappend lines "let t0 = $start"
+        lappend lines "let t1 = t0 + ramp"
+        lappend lines "let tstop = t1 + $settle_base"
+        lappend lines "let tmax = 1e-12 + ramp / 200"
+        lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 $vdd \$&t0 $vdd \$&t1 0 \]"
+        lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
+        lappend lines "meas tran ion find i(v_hold_$o) at=\$&t0"
+        lappend lines "let ithreshold = $off_share * ion"
+        lappend lines "meas tran tin when v($in)=$mid fall=1"
+        lappend lines "meas tran toff when i(v_hold_$o)=\$&ithreshold td=\$&t0 cross=1"
+        lappend lines "let dz = toff - tin"
+        set fields [lmap field $disable_measures {string cat $field = \$& $field}]
+        lappend lines "echo \"disable $name \$slew [join $fields { }]\""
+        lappend lines "destroy all"
+        lappend lines "end"
+        lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 0 1 0 \]"
+        lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 1 0 \]"
+    }
+
+    # output capacitance in every input state that turns the driver off
+    lassign $capacitance_point slew_index
+    set ramp [expr {[lindex [dict get $options slews] $slew_index] * 1e-9 / 0.6}]
+    set t0 $start
+    set t1 [expr {$t0 + $ramp}]
+    set t2 [expr {$t1 + $settle_base}]
+    set t3 [expr {$t2 + $ramp}]
+    set tstop [expr {$t3 + $settle_base}]
+    set tmax [expr {1e-12 + $ramp / 200}]
+    dict for {output off} [three_state $info] {
+        set o [string tolower $output]
+        foreach state [vectors [llength $inputs]] {
+            if {![evaluate $off $inputs $state]} {
+                continue
+            }
+            lappend lines "* $output with the driver off, inputs [join $state {}]"
+            foreach input $inputs bit $state {
+                lappend lines [hold $input [level $bit $vdd]]
+            }
+            lappend lines "alter c_$o = 1e-18"
+            lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 1 1 1 \]"
+            lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 $t0 0 $t1 $vdd $t2 $vdd $t3 0 \]"
+            lappend lines "tran $tmax $tstop 0 $tmax"
+            lappend lines "meas tran qz1 integ i(v_hold_$o) from=$t0 to=$t2"
+            lappend lines "meas tran qz2 integ i(v_hold_$o) from=$t2 to=$tstop"
+            set fields [lmap field $off_measures {string cat $field = \$& $field}]
+            lappend lines "echo \"off $output [join $state {}] [join $fields { }]\""
+            lappend lines "destroy all"
+        }
+        lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 0 1 0 \]"
+        lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 1 0 \]"
+    }
+    return $lines
 }
 
 # measures of the second edge start at t2
@@ -204,17 +366,55 @@ proc char::td {edge} {
 # arcs of the cell: one for each input, output and side state
 proc char::arcs {info inputs} {
     set arcs {}
+    set three_state [three_state $info]
     dict for {output function} [dict get $info outputs] {
+        set off [expr {[dict exists $three_state $output] ? [dict get $three_state $output] : ""}]
         foreach pin $inputs {
             set index 0
             foreach state [side_states $function $inputs $pin] {
                 lassign $state others side sense
-                lappend arcs [list "$pin:$output:$index" $pin $output $others $side $sense]
+                if {$off ne "" && [driver_off $off $inputs $pin $others $side]} {
+                    continue
+                }
+                lappend arcs [list "$pin:$output:$index" $pin $output $others $side $sense combinational {}]
+                incr index
+            }
+        }
+        if {$off eq ""} {
+            continue
+        }
+
+        # enable arcs: the pin's rising edge turns the driver on, its falling edge off
+        foreach pin $inputs {
+            set index 0
+            foreach state [side_states $off $inputs $pin] {
+                lassign $state others side sense
+                if {$sense ne "negative_unate"} {
+                    fail "[dict get $info name]: $pin enables $output on its falling edge, which the characteriser does not handle yet"
+                }
+                set vector [lmap name $inputs {expr {$name eq $pin ? 1 : [lindex $side [lsearch -exact $others $name]]}}]
+                set level [evaluate $function $inputs $vector]
+                lappend arcs [list "$pin:$output:z$index" $pin $output $others $side positive_unate three_state $level]
                 incr index
             }
         }
     }
     return $arcs
+}
+
+proc char::three_state {info} {
+    expr {[dict exists $info three_state] ? [dict get $info three_state] : {}}
+}
+
+# whether the driver is off in a side state, at either level of the pin
+proc char::driver_off {off inputs pin others side} {
+    foreach bit {0 1} {
+        set vector [lmap name $inputs {expr {$name eq $pin ? $bit : [lindex $side [lsearch -exact $others $name]]}}]
+        if {[evaluate $off $inputs $vector]} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc char::run_ngspice {out deck} {
@@ -240,6 +440,9 @@ proc char::point_name {cell corner arc slew load} {
 # results of the log, every one a number
 proc char::parse {log options inputs arcs} {
     variable measures
+    variable enable_measures
+    variable disable_measures
+    variable off_measures
     set cell [dict get $options cell]
     set corner [dict get [dict get $options corner] name]
     if {![regexp -line {^done$} $log]} {
@@ -255,25 +458,21 @@ proc char::parse {log options inputs arcs} {
     if {[dict size $leakage] != (1 << [llength $inputs])} {
         fail "$cell at $corner: [dict size $leakage] leakage states in the log, not [expr {1 << [llength $inputs]}]"
     }
+    set kinds {}
+    foreach arc $arcs {
+        dict set kinds [lindex $arc 0] [lindex $arc 6]
+    }
 
     set points {}
     foreach line [regexp -all -line -inline {^arc .*$} $log] {
         set fields [regexp -all -inline {\S+} $line]
         lassign $fields -> arc slew load
         set name [point_name $cell $corner $arc $slew $load]
-        set values {}
-        foreach field [lrange $fields 4 end] {
-            if {![regexp {^([a-z0-9]+)=(.*)$} $field -> key value] || ![is_number $value]} {
-                fail "$name: no number for [lindex [split $field =] 0]"
-            }
-            dict set values $key $value
+        if {![dict exists $kinds $arc]} {
+            fail "$name: no such arc"
         }
-        foreach key $measures {
-            if {![dict exists $values $key]} {
-                fail "$name: no number for $key"
-            }
-        }
-        dict set points $arc $slew $load $values
+        set expected [expr {[dict get $kinds $arc] eq "combinational" ? $measures : $enable_measures}]
+        dict set points $arc $slew $load [numbers $name [lrange $fields 4 end] $expected]
     }
     set expected [expr {[llength [dict get $options slews]] * [llength [dict get $options loads]]}]
     foreach arc $arcs {
@@ -288,7 +487,52 @@ proc char::parse {log options inputs arcs} {
             fail "$cell at $corner: arc $arc_name has $count grid points in the log, not $expected"
         }
     }
-    return [list $leakage $points]
+
+    # disable and driver-off figures of three-state outputs
+    set disables {}
+    foreach line [regexp -all -line -inline {^disable .*$} $log] {
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields -> arc slew
+        set name [format "%s at %s, disable arc %s, slew %.4g ns" $cell $corner $arc [expr {$slew * 1e9}]]
+        dict set disables $arc $slew [numbers $name [lrange $fields 3 end] $disable_measures]
+    }
+    set off {}
+    foreach line [regexp -all -line -inline {^off .*$} $log] {
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields -> output state
+        dict set off $output $state [numbers "$cell at $corner, $output off in state $state" [lrange $fields 3 end] $off_measures]
+    }
+    foreach arc $arcs {
+        lassign $arc arc_name - output - - - kind
+        if {$kind ne "three_state"} {
+            continue
+        }
+        set count [expr {[dict exists $disables $arc_name] ? [dict size [dict get $disables $arc_name]] : 0}]
+        if {$count != [llength [dict get $options slews]]} {
+            fail "$cell at $corner: disable arc $arc_name has $count slews in the log, not [llength [dict get $options slews]]"
+        }
+        if {![dict exists $off $output]} {
+            fail "$cell at $corner: no capacitance of $output with the driver off in the log"
+        }
+    }
+    return [list $leakage $points $disables $off]
+}
+
+# key=value fields, each a number, every expected key present
+proc char::numbers {name fields expected} {
+    set values {}
+    foreach field $fields {
+        if {![regexp {^([a-z0-9]+)=(.*)$} $field -> key value] || ![is_number $value]} {
+            fail "$name: no number for [lindex [split $field =] 0]"
+        }
+        dict set values $key $value
+    }
+    foreach key $expected {
+        if {![dict exists $values $key]} {
+            fail "$name: no number for $key"
+        }
+    }
+    return $values
 }
 
 proc char::grid_value {points arc slew load key} {
@@ -296,7 +540,7 @@ proc char::grid_value {points arc slew load key} {
 }
 
 # tables and figures from the parsed log
-proc char::tables {options info inputs outputs arcs leakage points area} {
+proc char::tables {options info inputs outputs arcs leakage points disables off area} {
     variable capacitance_point
     set cell [dict get $options cell]
     set corner [dict get $options corner]
@@ -307,7 +551,18 @@ proc char::tables {options info inputs outputs arcs leakage points area} {
 
     # every point: output at its rail before the next edge
     foreach arc $arcs {
-        lassign $arc name pin output others side sense
+        lassign $arc name pin output others side sense kind level
+        if {$kind eq "three_state"} {
+            foreach slew $slews {
+                foreach load $loads {
+                    set value [grid_value $points $name [expr {$slew * 1e-9}] [expr {$load * 1e-12}] end1]
+                    if {abs($value - $level * $vdd) > 0.02 * $vdd} {
+                        fail "[point_name $cell $corner_name $name [expr {$slew * 1e-9}] [expr {$load * 1e-12}]]: the enabled output is at $value V, not settled at [expr {$level * $vdd}] V"
+                    }
+                }
+            }
+            continue
+        }
         set after_first [expr {$sense eq "negative_unate" ? 0 : $vdd}]
         set after_second [expr {$vdd - $after_first}]
         foreach slew $slews {
@@ -327,7 +582,12 @@ proc char::tables {options info inputs outputs arcs leakage points area} {
     set result_arcs {}
     foreach pin $inputs {
         foreach output $outputs {
-            set mine [lsearch -all -inline -glob $arcs "$pin:$output:*"]
+            set mine {}
+            foreach arc $arcs {
+                if {[lindex $arc 1] eq $pin && [lindex $arc 2] eq $output && [lindex $arc 6] eq "combinational"} {
+                    lappend mine $arc
+                }
+            }
             if {[llength $mine] == 0} {
                 continue
             }
@@ -381,9 +641,11 @@ proc char::tables {options info inputs outputs arcs leakage points area} {
                 }
             }
             dict set tables sense $sense
+            dict set tables type combinational
             dict set result_arcs $pin:$output $tables
         }
     }
+    set result_arcs [dict merge $result_arcs [three_state_tables $options $inputs $arcs $leakage $points $disables]]
 
     # input capacitance, charge over swing at one grid point
     set pins {}
@@ -432,7 +694,100 @@ proc char::tables {options info inputs outputs arcs leakage points area} {
         inputs $inputs outputs [dict get $info outputs] \
         pins $pins arcs $result_arcs \
         leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
-        input_slews $input_slews]
+        input_slews $input_slews \
+        three_state [three_state $info] output_pins [off_capacitance $off $vdd]]
+}
+
+# enable tables at the driven level's side state, disable delays repeated over the loads
+proc char::three_state_tables {options inputs arcs leakage points disables} {
+    set vdd [dict get $options corner vdd]
+    set slews [dict get $options slews]
+    set loads [dict get $options loads]
+    set tables {}
+    foreach arc $arcs {
+        lassign $arc name pin output others side sense kind level
+        if {$kind eq "three_state"} {
+            dict lappend groups $pin:$output $arc
+        }
+    }
+    if {![info exists groups]} {
+        return {}
+    }
+    dict for {key mine} $groups {
+        set enable [dict create sense positive_unate type three_state_enable]
+        set disable [dict create sense negative_unate type three_state_disable]
+        foreach edge {rise fall} level {1 0} {
+            set driven [lsearch -all -inline -index 7 $mine $level]
+            if {[llength $driven] == 0} {
+                fail "[dict get $options cell]: $key never drives the output to $level"
+            }
+            set delays {}
+            set transitions {}
+            set energies {}
+            set offs {}
+            foreach slew $slews {
+                set s [expr {$slew * 1e-9}]
+                set delay_row {}
+                set transition_row {}
+                set energy_row {}
+                foreach load $loads {
+                    set c [expr {$load * 1e-12}]
+                    set entries [lmap arc $driven {list $arc [grid_value $points [lindex $arc 0] $s $c d1]}]
+                    lassign [slowest $entries] arc delay
+                    lassign $arc name pin output others side
+                    set charge 0.0
+                    set leaked 0.0
+                    foreach number {1 2} bit {1 0} {
+                        set charge [expr {$charge + [grid_value $points $name $s $c qpwr$number] + [grid_value $points $name $s $c qpb$number]}]
+                        set state [lmap input $inputs {expr {$input eq $pin ? $bit : [lindex $side [lsearch -exact $others $input]]}}]
+                        set leaked [expr {$leaked + [dict get $leakage [join $state {}]] * [grid_value $points $name $s $c window$number]}]
+                    }
+                    set energy [expr {-$vdd * $charge - $leaked}]
+                    if {$level} {
+                        set energy [expr {$energy - $c * $vdd * $vdd}]
+                    }
+                    lappend delay_row [format %.6g [expr {$delay * 1e9}]]
+                    lappend transition_row [format %.6g [expr {[grid_value $points $name $s $c s1] * 1e9}]]
+                    lappend energy_row [format %.6g [expr {$energy * 1e12}]]
+                }
+                lappend delays $delay_row
+                lappend transitions $transition_row
+                lappend energies $energy_row
+
+                # leaving the driven level: the slowest side state, the same at every load
+                set off_delay [lindex [slowest [lmap arc $driven {list $arc [dict get $disables [lindex $arc 0] [format %g $s] dz]}]] 1]
+                lappend offs [lrepeat [llength $loads] [format %.6g [expr {$off_delay * 1e9}]]]
+            }
+            dict set enable cell_$edge $delays
+            dict set enable ${edge}_transition $transitions
+            dict set enable ${edge}_power $energies
+
+            # Liberty names a disable by the level left: from 1 to Z is cell_fall
+            dict set disable [expr {$level ? "cell_fall" : "cell_rise"}] $offs
+        }
+        dict set tables $key:three_state_enable $enable
+        dict set tables $key:three_state_disable $disable
+    }
+    return $tables
+}
+
+# charge over swing of each three-state output, the mean over the states that turn it off
+proc char::off_capacitance {off vdd} {
+    set pins {}
+    dict for {output states} $off {
+        set rise 0.0
+        set fall 0.0
+        dict for {state values} $states {
+            set rise [expr {$rise - [dict get $values qz1] / $vdd * 1e12}]
+            set fall [expr {$fall + [dict get $values qz2] / $vdd * 1e12}]
+        }
+        set count [dict size $states]
+        set rise [expr {$rise / $count}]
+        set fall [expr {$fall / $count}]
+        dict set pins $output [dict create rise_capacitance [format %.6g $rise] fall_capacitance [format %.6g $fall] \
+            capacitance [format %.6g [expr {($rise + $fall) / 2}]]]
+    }
+    return $pins
 }
 
 proc char::main {argv} {
@@ -459,8 +814,8 @@ proc char::main {argv} {
     set out [dict get $options out]
     file delete -force $out
     set log [run_ngspice $out [deck $options $info $ports $inputs $outputs $arcs]]
-    lassign [parse $log $options $inputs $arcs] leakage points
-    set result [tables $options $info $inputs $outputs $arcs $leakage $points $area]
+    lassign [parse $log $options $inputs $arcs] leakage points disables off
+    set result [tables $options $info $inputs $outputs $arcs $leakage $points $disables $off $area]
     write_result [file join $out result.tcl] $result
     puts "characterise: $cell at [dict get $options corner name] done"
 }

@@ -11,11 +11,11 @@ proc char::fail {message} {
 }
 
 # run char::main when the script is the one tclsh was given, not when it is sourced
-proc char::entry {name script argv} {
+proc char::entry {name script argv {command char::main}} {
     if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
         return
     }
-    if {[catch {main $argv} message]} {
+    if {[catch {$command $argv} message]} {
         puts stderr "$name: $message"
         exit 1
     }
@@ -44,11 +44,11 @@ proc char::write_file {path text} {
     file rename -force $path.tmp $path
 }
 
-# corners of the locked specification
-proc char::read_corners {path} {
+# tables of one array of a TOML file, such as [[corner]]: strings, numbers and lists of them
+proc char::read_tables {path section} {
     set text [read_file $path "cannot read the specification $path"]
 
-    set corners {}
+    set tables {}
     set current {}
     set inside 0
     foreach line [split $text \n] {
@@ -58,9 +58,9 @@ proc char::read_corners {path} {
         }
         if {[string index $line 0] eq "\["} {
             if {$inside} {
-                lappend corners [check_corner $current $path]
+                lappend tables $current
             }
-            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set inside [expr {$line eq "\[\[$section\]\]"}]
             set current {}
             continue
         }
@@ -71,20 +71,54 @@ proc char::read_corners {path} {
             fail "unparsed line in $path: $line"
         }
         set value [string trim $value]
-        if {[regexp {^"([^"]*)"$} $value -> inner]} {
-            set value $inner
-        } elseif {![is_number $value]} {
-            fail "unparsed value of $key in $path: $value"
+        if {[regexp {^\[(.*)\]$} $value -> inner]} {
+            set items {}
+            foreach item [split $inner ,] {
+                lappend items [toml_value [string trim $item] $key $path]
+            }
+            set value $items
+        } else {
+            set value [toml_value $value $key $path]
         }
         dict set current $key $value
     }
     if {$inside} {
-        lappend corners [check_corner $current $path]
+        lappend tables $current
     }
+    return $tables
+}
+
+proc char::toml_value {value key path} {
+    if {[regexp {^"([^"]*)"$} $value -> inner]} {
+        return $inner
+    }
+    if {$value in {true false}} {
+        return $value
+    }
+    if {![is_number $value]} {
+        fail "unparsed value of $key in $path: $value"
+    }
+    return $value
+}
+
+# corners of the locked specification
+proc char::read_corners {path} {
+    set corners [lmap corner [read_tables $path corner] {check_corner $corner $path}]
     if {[llength $corners] == 0} {
         fail "$path has no \[\[corner\]\]"
     }
     return $corners
+}
+
+# one row of the specification, with its bounds
+proc char::spec_row {name} {
+    variable limits_file
+    foreach row [read_tables $limits_file spec] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            return $row
+        }
+    }
+    fail "the specification has no row $name"
 }
 
 proc char::check_corner {corner path} {
@@ -264,7 +298,20 @@ proc char::read_result {path} {
             fail "$path: leakage when $when is not a number"
         }
     }
-    dict for {pin figures} [dict get $result pins] {
+    foreach key {three_state output_pins} {
+        if {![dict exists $result $key]} {
+            dict set result $key {}
+        }
+    }
+    dict for {output off} [dict get $result three_state] {
+        if {![dict exists $result outputs $output]} {
+            fail "$path: three-state output $output has no function"
+        }
+        if {![dict exists $result output_pins $output]} {
+            fail "$path: three-state output $output has no capacitance"
+        }
+    }
+    dict for {pin figures} [dict merge [dict get $result pins] [dict get $result output_pins]] {
         foreach key {capacitance rise_capacitance fall_capacitance} {
             if {![dict exists $figures $key] || ![is_number [dict get $figures $key]]} {
                 fail "$path: $key of pin $pin is not a number"
@@ -274,7 +321,17 @@ proc char::read_result {path} {
     set rows [llength [dict get $result slews]]
     set columns [llength [dict get $result loads]]
     dict for {key arc} [dict get $result arcs] {
-        foreach table {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+        if {![dict exists $arc type] || [dict get $arc type] ni {combinational three_state_enable three_state_disable}} {
+            fail "$path: arc $key has no known type"
+        }
+        if {![dict exists $arc sense] || [dict get $arc sense] ni {positive_unate negative_unate}} {
+            fail "$path: arc $key has no known sense"
+        }
+        set tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
+        if {[dict get $arc type] eq "three_state_disable"} {
+            set tables {cell_rise cell_fall}
+        }
+        foreach table $tables {
             if {![dict exists $arc $table]} {
                 fail "$path: arc $key has no $table"
             }

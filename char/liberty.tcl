@@ -134,6 +134,13 @@ proc char::cell_lines {result} {
         lappend lines "        pin (\"$output\") \{"
         lappend lines "            direction : \"output\";"
         lappend lines "            function : \"($function)\";"
+        if {[dict exists $result three_state $output]} {
+            set figures [dict get $result output_pins $output]
+            lappend lines "            three_state : \"([dict get $result three_state $output])\";"
+            lappend lines "            capacitance : [dict get $figures capacitance];"
+            lappend lines "            rise_capacitance : [dict get $figures rise_capacitance];"
+            lappend lines "            fall_capacitance : [dict get $figures fall_capacitance];"
+        }
         lappend lines "            max_capacitance : [lindex $loads end];"
         lappend lines "            related_power_pin : \"VPWR\";"
         lappend lines "            related_ground_pin : \"VGND\";"
@@ -142,14 +149,23 @@ proc char::cell_lines {result} {
             if {$arc_output ne $output} {
                 continue
             }
+            set type [dict get $tables type]
             lappend lines "            timing () \{"
             lappend lines "                related_pin : \"$pin\";"
             lappend lines "                timing_sense : \"[dict get $tables sense]\";"
-            lappend lines "                timing_type : \"combinational\";"
+            lappend lines "                timing_type : \"$type\";"
             foreach table {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table_lines 16 $table delay_template $slews $loads [dict get $tables $table]]
+                if {[dict exists $tables $table]} {
+                    lappend lines {*}[table_lines 16 $table delay_template $slews $loads [dict get $tables $table]]
+                } elseif {$type eq "three_state_disable" && [string match *_transition $table]} {
+                    # a released output has no edge of its own
+                    lappend lines "                $table (\"scalar\") \{" "                    values (\"0.0\");" "                \}"
+                }
             }
             lappend lines "            \}"
+            if {$type eq "three_state_disable"} {
+                continue
+            }
             lappend lines "            internal_power () \{"
             lappend lines "                related_pin : \"$pin\";"
             foreach table {rise_power fall_power} {

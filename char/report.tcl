@@ -34,22 +34,32 @@ proc char::result_table {result arc table slew load} {
 }
 
 # the kit's own table at the same point, for the reference column
-proc char::kit_table {cell_group pin related table slew load} {
+proc char::kit_table {cell_group pin related type table slew load} {
     set pin_group [libread::group [lindex $cell_group 3] pin $pin]
     if {$table in {rise_power fall_power}} {
-        foreach power [libread::groups [lindex $pin_group 3] internal_power] {
-            if {[libread::attribute [lindex $power 3] related_pin] eq $related} {
-                return [libread::lookup [libread::table [libread::group [lindex $power 3] $table *]] $slew $load]
-            }
+        set found [lmap power [libread::groups [lindex $pin_group 3] internal_power] {
+            expr {[libread::attribute [lindex $power 3] related_pin] eq $related ? $power : [continue]}
+        }]
+        # several groups of one pin, as a three-state output has, give no single reference
+        if {[llength $found] != 1} {
+            return ""
         }
-    } else {
-        foreach timing [libread::groups [lindex $pin_group 3] timing] {
-            if {[libread::attribute [lindex $timing 3] related_pin] eq $related} {
-                return [libread::lookup [libread::table [libread::group [lindex $timing 3] $table *]] $slew $load]
-            }
+        return [libread::lookup [libread::table [libread::group [lindex $found 0 3] $table *]] $slew $load]
+    }
+    foreach timing [libread::groups [lindex $pin_group 3] timing] {
+        set body [lindex $timing 3]
+        if {[catch {libread::attribute $body timing_type} kit_type]} {
+            set kit_type combinational
+        }
+        if {[libread::attribute $body related_pin] eq $related && $kit_type eq $type} {
+            return [libread::lookup [libread::table [libread::group $body $table *]] $slew $load]
         }
     }
-    fail "the kit's Liberty has no $table from $related to $pin"
+    fail "the kit's Liberty has no $type $table from $related to $pin"
+}
+
+proc char::kit_name {names pin} {
+    expr {[dict exists $names $pin] ? [dict get $names $pin] : $pin}
 }
 
 proc char::row {label ours kit reference digits} {
@@ -59,11 +69,13 @@ proc char::row {label ours kit reference digits} {
     }
     if {$reference ne ""} {
         set reference [format %.${digits}f $reference]
+    } else {
+        set reference -
     }
     format "| %s | %.${digits}f | %.${digits}f | %s | %s |" $label $ours $kit $ratio $reference
 }
 
-proc char::comparison {ours kit kit_group} {
+proc char::comparison {ours kit kit_group names} {
     variable report_points
     variable energy_point
     set cell [dict get $ours cell]
@@ -73,38 +85,52 @@ proc char::comparison {ours kit kit_group} {
     lappend lines [row "area (um2)" [dict get $ours area] [dict get $kit area] \
         [libread::attribute [lindex $kit_group 3] area] 4]
 
-    dict for {pin figures} [dict get $ours pins] {
-        if {![dict exists $kit pins $pin]} {
-            fail "$kit_cell has no input $pin"
+    # pins by our names; the kit's may differ
+    set pins [dict merge [dict get $ours pins] [dict get $ours output_pins]]
+    set kit_pins [dict merge [dict get $kit pins] [dict get $kit output_pins]]
+    dict for {pin figures} $pins {
+        set kit_pin [kit_name $names $pin]
+        if {![dict exists $kit_pins $kit_pin]} {
+            fail "$kit_cell has no pin $kit_pin with a capacitance"
         }
-        set pin_group [libread::group [lindex $kit_group 3] pin $pin]
-        lappend lines [row "$pin capacitance (fF)" [expr {[dict get $figures capacitance] * 1e3}] \
-            [expr {[dict get $kit pins $pin capacitance] * 1e3}] \
+        set label [expr {[dict exists $ours output_pins $pin] ? "$pin capacitance, driver off (fF)" : "$pin capacitance (fF)"}]
+        set pin_group [libread::group [lindex $kit_group 3] pin $kit_pin]
+        lappend lines [row $label [expr {[dict get $figures capacitance] * 1e3}] \
+            [expr {[dict get $kit_pins $kit_pin capacitance] * 1e3}] \
             [expr {[libread::attribute [lindex $pin_group 3] capacitance] * 1e3}] 2]
     }
 
     dict for {arc tables} [dict get $ours arcs] {
         lassign [split $arc :] related pin
+        set type [dict get $tables type]
+        set kit_arc [join [list [kit_name $names $related] [kit_name $names $pin] {*}[lrange [split $arc :] 2 end]] :]
+        set kit_related [kit_name $names $related]
+        set kit_pin [kit_name $names $pin]
+        set kind [expr {$type eq "combinational" ? "" : "[string map {_ " "} $type], "}]
+        set tables [expr {$type eq "three_state_disable" ? {cell_rise cell_fall} : {cell_rise cell_fall rise_transition fall_transition}}]
         foreach point $report_points {
             lassign $point slew load
-            set where "$related to $pin at $slew ns, [expr {$load * 1e3}] fF"
-            foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            set where "$kind$related to $pin at $slew ns, [expr {$load * 1e3}] fF"
+            foreach table $tables {
                 lappend lines [row "$table, $where (ps)" \
                     [expr {[result_table $ours $arc $table $slew $load] * 1e3}] \
-                    [expr {[result_table $kit $arc $table $slew $load] * 1e3}] \
-                    [expr {[kit_table $kit_group $pin $related $table $slew $load] * 1e3}] 1]
+                    [expr {[result_table $kit $kit_arc $table $slew $load] * 1e3}] \
+                    [expr {[kit_table $kit_group $kit_pin $kit_related $type $table $slew $load] * 1e3}] 1]
             }
+        }
+        if {$type eq "three_state_disable"} {
+            continue
         }
         lassign $energy_point slew load
         set energy {}
-        foreach result [list $ours $kit] {
-            lappend energy [expr {([result_table $result $arc rise_power $slew $load]
-                                   + [result_table $result $arc fall_power $slew $load]) * 1e3}]
+        foreach result [list $ours $kit] key [list $arc $kit_arc] {
+            lappend energy [expr {([result_table $result $key rise_power $slew $load]
+                                   + [result_table $result $key fall_power $slew $load]) * 1e3}]
         }
-        set reference [expr {([kit_table $kit_group $pin $related rise_power $slew $load]
-                              + [kit_table $kit_group $pin $related fall_power $slew $load]) * 1e3}]
-        lappend lines [row "rise plus fall energy, $related to $pin at $slew ns, [expr {$load * 1e3}] fF (fJ)" \
-            {*}$energy $reference 2]
+        set rise [kit_table $kit_group $kit_pin $kit_related $type rise_power $slew $load]
+        set fall [kit_table $kit_group $kit_pin $kit_related $type fall_power $slew $load]
+        set reference [expr {$rise eq "" || $fall eq "" ? "" : ($rise + $fall) * 1e3}]
+        lappend lines [row "rise plus fall energy, $where (fJ)" {*}$energy $reference 2]
     }
     lappend lines [row "mean leakage (nW)" [dict get $ours mean_leakage] [dict get $kit mean_leakage] \
         [libread::attribute [lindex $kit_group 3] cell_leakage_power] 4]
@@ -137,7 +163,8 @@ proc char::main {argv} {
             set kit [read_result [file join $folder $corner $kit_cell result.tcl]]
             set kit_group [libread::cell [kit_liberty $corner] $kit_cell]
             lappend lines "" "## $cell against $kit_cell at $corner" ""
-            lappend lines {*}[comparison $ours $kit $kit_group]
+            set names [expr {[dict exists $info kit_pins] ? [dict get $info kit_pins] : {}}]
+            lappend lines {*}[comparison $ours $kit $kit_group $names]
         }
     }
 

@@ -33,10 +33,20 @@ proc char::verilog {path cell} {
             input {lappend inputs $name}
             output {
                 lappend outputs $name
-                lappend functions $name [verilog_expression [libread::attribute $pin_body function]]
+                set expression [verilog_expression [libread::attribute $pin_body function]]
+                set off [libread::attribute $pin_body three_state]
+                if {$off ne ""} {
+                    set expression "[verilog_expression $off] ? 1'bz : $expression"
+                }
+                lappend functions $name $expression
                 foreach timing [libread::groups $pin_body timing] {
                     set timing_body [lindex $timing 3]
                     set related [libread::attribute $timing_body related_pin]
+
+                    # a release has no level to reach, so only the enable times the path
+                    if {[libread::attribute $timing_body timing_type] eq "three_state_disable"} {
+                        continue
+                    }
                     set delays {}
                     foreach table {cell_rise cell_fall} {
                         set values [libread::table [libread::group $timing_body $table *]]

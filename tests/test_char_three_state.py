@@ -1,0 +1,105 @@
+"""Three-state arcs of the characteriser: enable and disable from EN, and the output capacitance with the driver off."""
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from test_char import CASES, ROOT, run, tcl
+
+FAULTS = pathlib.Path(__file__).parent / "faults"
+LIBERTY = ROOT / "lib" / "thorn_tick__tt_025C_1v80.lib"
+NETLIST = ROOT / "build" / "extracted" / "dco_tinv_1.spice"
+POINT = ["-slews", "0.15", "-loads", "0.008"]
+VDD = 1.8
+
+
+def off_capacitance(path):
+    run_ = tcl(f"puts [dict get [char::read_result {path}] output_pins Z capacitance]")
+    assert run_.returncode == 0, run_.stderr
+    return float(run_.stdout)
+
+
+def built(path):
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run make lib first")
+    return path
+
+
+# the stack's enable devices are gated by their own rails, so the output stays released
+def test_enable_that_never_drives_stops(tmp_path):
+    run_ = run("characterise.tcl", "dco_tinv_1", "tt_025C_1v80", "-netlist", CASES / "tinv_never_enabled.spice",
+               "-out", tmp_path / "out", *POINT)
+    assert run_.returncode == 1
+    assert "arc EN:Z:z" in run_.stderr
+    assert "no number for d1" in run_.stderr
+
+
+# deliberate test bug: the capacitance taken with the driver on must differ from the product's
+def test_off_capacitance_is_taken_with_the_driver_off(tmp_path):
+    product = off_capacitance(built(ROOT / "build/char/tt_025C_1v80/dco_tinv_1/result.tcl"))
+
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "char", copy / "char")
+    shutil.copytree(ROOT / "signoff", copy / "signoff")
+    shutil.copytree(ROOT / "lef", copy / "lef")
+    patch = subprocess.run(["patch", "-p1", "-i", FAULTS / "char_off_capacitance_driver_on.patch"],
+                           cwd=copy, capture_output=True, text=True)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+    planted = subprocess.run(["tclsh", copy / "char/characterise.tcl", "dco_tinv_1", "tt_025C_1v80",
+                              "-netlist", NETLIST, "-out", tmp_path / "out", *POINT], capture_output=True, text=True)
+    assert planted.returncode == 0, planted.stderr
+    driven = off_capacitance(tmp_path / "out/result.tcl")
+    assert abs(driven) > 10 * product
+
+
+# second method: the small-signal capacitance at mid-rail, against the charge over a full swing
+def test_off_capacitance_by_small_signal(tmp_path):
+    text = LIBERTY.read_text()
+    cell = text[text.index('cell ("dco_tinv_1")'):]
+    pin = cell[cell.index('pin ("Z")'):]
+    table = float(re.search(r"^\s*capacitance\s*:\s*([-0-9.eE]+)\s*;", pin, re.M)[1])
+
+    ports = re.search(r"^\.subckt dco_tinv_1 (.*)$", built(NETLIST).read_text(), re.M)[1].split()
+    wiring = {"A": "a", "EN": "en", "Z": "z", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    frequency = 1e6
+    values = []
+    for level in (0, VDD):
+        folder = tmp_path / f"a{level}"
+        folder.mkdir()
+        setup = [
+            f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+            ".temp 25",
+            f'.include "{NETLIST}"',
+            ".subckt dut a en z vpwr",
+            f"x1 {' '.join(wiring[port] for port in ports)} dco_tinv_1",
+            ".ends",
+            f".param vdd={VDD} alevel={level} freq={frequency}",
+        ]
+        (folder / "setup.sp").write_text("\n".join(setup) + "\n")
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+        shutil.copy(CASES / "off_capacitance_ac.sp", folder / "ac.sp")
+        simulation = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True,
+                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
+        found = re.search(r"^capacitance = ([-0-9.eE+]+)$", simulation.stdout, re.M)
+        assert found, f"the deck printed no capacitance\n{simulation.stdout[-2000:]}"
+        values.append(float(found[1]) * 1e12)
+    small_signal = sum(values) / len(values)
+    assert table == pytest.approx(small_signal, rel=0.3)
+
+
+def test_liberty_holds_three_state_groups():
+    text = LIBERTY.read_text()
+    cell = text[text.index('cell ("dco_tinv_1")'):]
+    cell = cell[: cell.index('\n    cell (') if '\n    cell (' in cell else len(cell)]
+    assert 'three_state : "(!EN)";' in cell
+    assert cell.count('timing_type : "three_state_enable";') == 1
+    assert cell.count('timing_type : "three_state_disable";') == 1
+    assert cell.count('timing_type : "combinational";') == 1
+
+
+def test_verilog_releases_the_output():
+    text = (ROOT / "verilog" / "dco_tinv_1.v").read_text()
+    assert "assign Z = (~EN) ? 1'bz : (~A);" in text
