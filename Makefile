@@ -16,13 +16,14 @@ timed = start=$$SECONDS; status=0; $(2) || status=$$?; echo "step $(1): $$((SECO
 CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl
 LIBS := $(foreach corner,$(CORNERS),build/lib/thorn_tick__$(corner).lib)
 VERILOG := $(foreach cell,$(LIB_CELLS),build/verilog/$(cell).v)
+SWEEPS := $(foreach corner,$(CORNERS),build/trim_sweep/$(corner)/sweep.txt)
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files reports test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep reports test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views lib reports
+all: views lib sweep reports
 
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/xschem/$(cell).spice)
 
@@ -34,6 +35,17 @@ build/lef/%.lef: cells/$$*/$$*.mag flow/magic/views.tcl $(wildcard cells/*/*.mag
 
 build/xschem/%.spice: cells/$$*/$$*.sch flow/xschem/netlist.sh $(wildcard cells/*/*.sym)
 	flow/xschem/netlist.sh $*
+
+# DCO core schematic for the trim sweep
+build/xschem/dco_core.spice: benches/dco_core.sch flow/xschem/netlist.sh $(wildcard cells/*/*.sch cells/*/*.sym)
+	flow/xschem/netlist.sh dco_core
+
+# trim sweep: one ngspice process a corner
+sweep: build/xschem/dco_core.spice
+	@$(call timed,trim sweep,$(MAKE) --no-print-directory -j$(JOBS) $(SWEEPS))
+
+build/trim_sweep/%/sweep.txt: build/xschem/dco_core.spice benches/trim_sweep.sp benches/trim_sweep.tcl char/common.tcl signoff/cells.limits.toml
+	$(TCLSH) benches/trim_sweep.tcl run $*
 
 # Liberty and Verilog: extraction, then one characteriser process a cell and corner
 lib: views
@@ -76,7 +88,7 @@ refresh: views lib reports
 
 test: unit signoff
 
-unit: views lib
+unit: views lib sweep
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
 signoff: views lib

@@ -13,7 +13,7 @@ C {devices/iopin.sym} 0 -240 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} 0 -200 0 0 {name=p_VPWR lab=VPWR}
 C {devices/opin.sym} 0 -160 0 0 {name=p_Z lab=Z}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -300 0 0 {name=M1
-W=1.0
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l12 lab=VPWR}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l13 lab=enb}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l14 lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=M2
-W=0.65
+W=0.42
 L=0.15
 nf=1
 mult=1

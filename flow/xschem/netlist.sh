@@ -9,6 +9,7 @@ cell=${1:-}
 cd "$(dirname "$0")/../.."
 
 schematic=cells/$cell/$cell.sch
+[ -f "$schematic" ] || schematic=benches/$cell.sch
 out_dir=build/xschem
 netlist=$out_dir/$cell.spice
 [ -f "$schematic" ] || die "$schematic not found"

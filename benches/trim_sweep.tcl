@@ -1,0 +1,384 @@
+#!/usr/bin/env tclsh
+# Trim sweep of the DCO core schematic, one ngspice process a corner, and its report.
+
+source [file join [file dirname [info script]] .. char common.tcl]
+source [file join [file dirname [info script]] .. char libread.tcl]
+
+namespace eval sweep {
+    variable deck [file join $char::root benches trim_sweep.sp]
+    variable netlist [file join $char::root build xschem dco_core.spice]
+    variable codes 16
+
+    # our design margin over the specification's least step, for extraction
+    variable margin_pct 1.2
+
+    # share of vdd within which a node counts as at a rail
+    variable rail_share 0.1
+
+    # window of the crossing count, in the long runs of the typical corner
+    variable window {5e-9 85e-9}
+
+    # transient of one code: 11 rising edges of the slowest code, with room for the start
+    variable span {tt 15e-9 ss 24e-9}
+}
+
+proc sweep::usage {} {
+    char::fail "usage: tclsh benches/trim_sweep.tcl run CORNER ?OUT_DIR? | report LOG CORNER | liberty LIB ?NETLIST?"
+}
+
+# run folder with the deck, the netlist and the corner's setup
+proc sweep::run {corner out} {
+    variable deck
+    variable netlist
+    variable span
+    set process [dict get $corner process]
+    if {![dict exists $span $process]} {
+        char::fail "no transient span for process $process"
+    }
+    set typical [expr {[dict get $corner process] eq "tt"}]
+    set model [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+    file delete -force $out
+    file mkdir $out
+    char::write_file [file join $out setup.sp] [join [list \
+        "* corner [dict get $corner name], written by benches/trim_sweep.tcl" \
+        ".lib \"$model\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]" \
+        ".param span=[dict get $span $process]" \
+        ".param long=$typical" ""] \n]
+    char::write_file [file join $out dco_core.spice] [char::read_file $netlist "no netlist $netlist: run flow/xschem/netlist.sh dco_core"]
+    char::write_file [file join $out trim_sweep.sp] [char::read_file $deck]
+    char::write_file [file join $out .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+    set log [file join $out ngspice.log]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b trim_sweep.sp > $log 2>@1} message]
+    cd $here
+    if {$status && ![file exists $log]} {
+        char::fail "ngspice did not start: $message"
+    }
+    return $log
+}
+
+# figures of one run; any line of ours that does not read stops the report
+proc sweep::parse {log} {
+    variable codes
+    set text [char::read_file $log "no run output $log"]
+    set folder [file dirname $log]
+    set result [dict create freq {} vmin {} vmax {} waves {} done 0]
+
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            code {
+                if {[llength $words] != 8 || [lindex $words 2] ne "freq_ghz" || [lindex $words 4] ne "vmin" || [lindex $words 6] ne "vmax"} {
+                    if {[llength $words] >= 2 && [regexp {^\d+$} [lindex $words 1]]} {
+                        char::fail "$log: code [lindex $words 1] has no measured frequency or swing: $line"
+                    }
+                    char::fail "$log: unparsed line: $line"
+                }
+                lassign $words - code - freq - vmin - vmax
+                if {![regexp {^\d+$} $code] || $code >= $codes} {
+                    char::fail "$log: unknown code in: $line"
+                }
+                foreach value [list $freq $vmin $vmax] {
+                    if {![char::is_number $value]} {
+                        char::fail "$log: code $code has no number in: $line"
+                    }
+                }
+                if {[dict exists $result freq $code]} {
+                    char::fail "$log: code $code is given twice"
+                }
+                if {$freq <= 0} {
+                    char::fail "$log: code $code has a frequency of $freq GHz"
+                }
+                dict set result freq $code $freq
+                dict set result vmin $code $vmin
+                dict set result vmax $code $vmax
+            }
+            stop {
+                if {[llength $words] != 5 || [lindex $words 1] ne "vmin" || [lindex $words 3] ne "vmax"
+                        || ![char::is_number [lindex $words 2]] || ![char::is_number [lindex $words 4]]} {
+                    char::fail "$log: the stop run has no measured level: $line"
+                }
+                dict set result stop [list [lindex $words 2] [lindex $words 4]]
+            }
+            wave {
+                if {[llength $words] != 3} {
+                    char::fail "$log: unparsed line: $line"
+                }
+                dict set result waves [lindex $words 1] [file join $folder [lindex $words 2]]
+            }
+            done {
+                dict set result done 1
+            }
+        }
+    }
+
+    if {![dict get $result done]} {
+        char::fail "$log: the run did not finish"
+    }
+    for {set code 0} {$code < $codes} {incr code} {
+        if {![dict exists $result freq $code]} {
+            char::fail "$log: code $code has no measured frequency"
+        }
+    }
+    if {![dict exists $result stop]} {
+        char::fail "$log: no stop run"
+    }
+    return $result
+}
+
+# least rise between adjacent codes, in percent of the lower frequency: {percent upper_code}
+proc sweep::least_step {freqs} {
+    if {[llength $freqs] < 2} {
+        char::fail "a step needs two codes"
+    }
+    set least {}
+    for {set code 1} {$code < [llength $freqs]} {incr code} {
+        set step [expr {100.0 * ([lindex $freqs $code] / [lindex $freqs $code-1] - 1)}]
+        if {$least eq "" || $step < [lindex $least 0]} {
+            set least [list $step $code]
+        }
+    }
+    return $least
+}
+
+proc sweep::at_rail {vmin vmax vdd} {
+    variable rail_share
+    expr {$vmax <= $rail_share * $vdd || $vmin >= (1 - $rail_share) * $vdd}
+}
+
+proc sweep::swings {vmin vmax vdd} {
+    variable rail_share
+    expr {$vmin <= $rail_share * $vdd && $vmax >= (1 - $rail_share) * $vdd}
+}
+
+# rising crossings of half vdd within the window, from wrdata's time and value columns
+proc sweep::count_rises {path vdd window} {
+    lassign $window start end
+    set text [char::read_file $path "no waveform $path"]
+    set count 0
+    set previous {}
+    set lines 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![char::is_number [lindex $words 0]] || ![char::is_number [lindex $words 1]]} {
+            char::fail "$path: unparsed line: $line"
+        }
+        lassign $words time value
+        incr lines
+        if {$previous ne "" && $previous < $vdd / 2 && $value >= $vdd / 2 && $time > $start && $time <= $end} {
+            incr count
+        }
+        set previous $value
+        set last $time
+    }
+    if {$lines == 0 || $last < $end} {
+        char::fail "$path ends before [expr {$end * 1e9}] ns"
+    }
+    return $count
+}
+
+proc sweep::report {result corner} {
+    variable codes
+    variable margin_pct
+    variable window
+    set vdd [dict get $corner vdd]
+    set spec [char::spec_row dco_step]
+    set limit [dict get $spec min]
+
+    set freqs {}
+    set oscillates 1
+    set monotonic 1
+    set lines [list "corner [dict get $corner name]"]
+    for {set code 0} {$code < $codes} {incr code} {
+        set freq [dict get $result freq $code]
+        set vmin [dict get $result vmin $code]
+        set vmax [dict get $result vmax $code]
+        set swings [swings $vmin $vmax $vdd]
+        if {!$swings} {
+            set oscillates 0
+        }
+        if {$code > 0 && $freq <= [lindex $freqs end]} {
+            set monotonic 0
+        }
+        lappend freqs $freq
+        lappend lines [format "code %2d freq_ghz %.4f vmin %.3f vmax %.3f%s" $code $freq $vmin $vmax [expr {$swings ? "" : " no full swing"}]]
+    }
+
+    lassign [least_step $freqs] step at
+    set note ""
+    if {$step < $limit} {
+        set note " below the specification's $limit%"
+    } elseif {$step < $margin_pct} {
+        set note " below our margin of $margin_pct%"
+    }
+    lappend lines [format "step_min_pct %.3f from code %d to %d%s" $step [expr {$at - 1}] $at $note]
+    lappend lines [format "range %.4f" [expr {[lindex $freqs end] / [lindex $freqs 0]}]]
+    lappend lines "oscillates $oscillates"
+    lappend lines "monotonic $monotonic"
+
+    lassign [dict get $result stop] vmin vmax
+    lappend lines [format "stops %d vmin %.4f vmax %.4f" [at_rail $vmin $vmax $vdd] $vmin $vmax]
+
+    # second method: crossings over the window
+    dict for {code path} [dict get $result waves] {
+        set count [count_rises $path $vdd $window]
+        set span [expr {[lindex $window 1] - [lindex $window 0]}]
+        set counted [expr {$count / $span / 1e9}]
+        set measured [lindex $freqs $code]
+        lappend lines [format "count code %d rises %d window_ns %.0f freq_ghz %.4f differs_pct %.2f" \
+            $code $count [expr {$span * 1e9}] $counted [expr {100.0 * ($counted / $measured - 1)}]]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Code-0 frequency from Liberty: the five stages in turn, each at the load of its node and
+# the slew of the stage before, around the ring until the slews settle.
+proc sweep::liberty_frequency {lib netlist} {
+    set stages {x0 B Y x1 A Y x2 A Y x3 A Y x4 A Y}
+    set instances [instances $netlist]
+
+    # node loads: input pins, and three-state outputs that are off at code 0
+    set loads {}
+    set tables {}
+    foreach {name pin output} $stages {
+        set cell [dict get $instances $name cell]
+        dict set tables $name [stage_tables $lib $cell $pin $output]
+        dict set loads [dict get $instances $name pins $output] 0.0
+    }
+    dict for {name instance} $instances {
+        set cell [dict get $instance cell]
+        set body [lindex [libread::cell $lib $cell] 3]
+        dict for {pin net} [dict get $instance pins] {
+            if {![dict exists $loads $net]} {
+                continue
+            }
+            set group [libread::groups $body pin $pin]
+            if {[llength $group] == 0} {
+                continue
+            }
+            set pin_body [lindex $group 0 3]
+            set direction [libread::attribute $pin_body direction]
+            if {$direction eq "output" && [catch {libread::attribute $pin_body three_state}]} {
+                continue
+            }
+            dict set loads $net [expr {[dict get $loads $net] + [libread::attribute $pin_body capacitance]}]
+        }
+    }
+
+    # rise and fall around the ring; a falling input gives a rising output
+    set slew_rise 0.04
+    set slew_fall 0.04
+    for {set turn 0} {$turn < 4} {incr turn} {
+        set period 0.0
+        foreach {name pin output} $stages {
+            set load [dict get $loads [dict get $instances $name pins $output]]
+            set table [dict get $tables $name]
+            set rise [libread::lookup [dict get $table cell_rise] $slew_fall $load]
+            set fall [libread::lookup [dict get $table cell_fall] $slew_rise $load]
+            set next_rise [libread::lookup [dict get $table rise_transition] $slew_fall $load]
+            set next_fall [libread::lookup [dict get $table fall_transition] $slew_rise $load]
+            set slew_rise $next_rise
+            set slew_fall $next_fall
+            set period [expr {$period + $rise + $fall}]
+        }
+    }
+    return [expr {1.0 / $period}]
+}
+
+proc sweep::stage_tables {lib cell pin output} {
+    set body [lindex [libread::cell $lib $cell] 3]
+    set pin_body [lindex [libread::group $body pin $output] 3]
+    foreach timing [libread::groups $pin_body timing] {
+        set timing_body [lindex $timing 3]
+        if {[libread::attribute $timing_body related_pin] eq $pin} {
+            set tables {}
+            foreach name {cell_rise cell_fall rise_transition fall_transition} {
+                dict set tables $name [libread::table [libread::group $timing_body $name *]]
+            }
+            return $tables
+        }
+    }
+    char::fail "$lib: $cell has no arc from $pin to $output"
+}
+
+# instances of the DCO core with their cells and pins by name
+proc sweep::instances {netlist} {
+    set text [char::read_file $netlist "no netlist $netlist"]
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set instances {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [expr {[lindex $words 1] eq "dco_core"}]
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $words 0]]} {
+            continue
+        }
+        set cell [lindex $words end]
+        set nets [lrange $words 1 end-1]
+        set ports [char::subckt_ports $netlist $cell]
+        if {[llength $ports] != [llength $nets]} {
+            char::fail "$netlist: [lindex $words 0] has [llength $nets] nets for the [llength $ports] ports of $cell"
+        }
+        set pins {}
+        foreach port $ports net $nets {
+            dict set pins $port $net
+        }
+        dict set instances [lindex $words 0] [dict create cell $cell pins $pins]
+    }
+    if {[dict size $instances] == 0} {
+        char::fail "$netlist holds no instance of dco_core"
+    }
+    return $instances
+}
+
+proc sweep::main {argv} {
+    switch -- [lindex $argv 0] {
+        run {
+            if {[llength $argv] ni {2 3}} {
+                usage
+            }
+            set corner [char::corner [lindex $argv 1]]
+            set out [lindex $argv 2]
+            if {$out eq ""} {
+                set out [file join $char::root build trim_sweep [dict get $corner name]]
+            }
+            set out [file normalize $out]
+            set log [run $corner $out]
+            set text [report [parse $log] $corner]
+            char::write_file [file join $out sweep.txt] $text
+        }
+        liberty {
+            if {[llength $argv] ni {2 3}} {
+                usage
+            }
+            variable netlist
+            set path [expr {[llength $argv] == 3 ? [lindex $argv 2] : $netlist}]
+            set text [format "code 0 freq_ghz %.4f from Liberty\n" [liberty_frequency [lindex $argv 1] $path]]
+        }
+        report {
+            if {[llength $argv] != 3} {
+                usage
+            }
+            set corner [char::corner [lindex $argv 2]]
+            set text [report [parse [lindex $argv 1]] $corner]
+        }
+        default {
+            usage
+        }
+    }
+    puts -nonewline $text
+}
+
+char::entry trim_sweep [info script] $argv sweep::main
