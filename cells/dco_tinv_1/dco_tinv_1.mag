@@ -16,7 +16,7 @@ rect 124 297 428 497
 rect 79 47 109 131
 rect 174 47 204 177
 rect 342 47 372 177
-<< scpmos >>
+<< scpmoshvt >>
 rect 79 413 109 497
 rect 256 297 286 497
 rect 342 297 372 497
@@ -100,6 +100,7 @@ string FIXED_BBOX 0 0 460 544
 string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
+string MASKHINTS_HVTP 0 250 460 544
 string MASKHINTS_NPC 0 195 460 269
 string MASKHINTS_NSDM 0 -38 460 203
 string MASKHINTS_PSDM 0 271 460 582
