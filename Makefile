@@ -1,6 +1,6 @@
 CELLS := dco_inv_1 dco_ring5 dco_tinv_1
-LIB_CELLS := dco_inv_1
-KIT_CELLS := sky130_fd_sc_hd__inv_2
+LIB_CELLS := dco_inv_1 dco_tinv_1
+KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2b_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -33,7 +33,7 @@ build/lef/%.lef: cells/$$*/$$*.mag flow/magic/views.tcl $(wildcard cells/*/*.mag
 	cd build/magic/$* && CELL=$* ROOT=$(CURDIR) $(MAGIC) $(CURDIR)/flow/magic/views.tcl > views.out 2>&1 \
 		|| { tail -n 20 views.out >&2; echo "views: magic failed on $*" >&2; exit 1; }
 
-build/xschem/%.spice: cells/$$*/$$*.sch flow/xschem/netlist.sh $(wildcard cells/*/*.sym)
+build/xschem/%.spice: cells/$$*/$$*.sch flow/xschem/netlist.sh $(wildcard cells/*/*.sym cells/*/*.sch)
 	flow/xschem/netlist.sh $*
 
 # DCO core schematic for the trim sweep
