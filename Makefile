@@ -1,4 +1,4 @@
-CELLS := dco_inv_1 dco_ring5
+CELLS := dco_inv_1 dco_ring5 dco_nand2b_1
 LIB_CELLS := dco_inv_1
 KIT_CELLS := sky130_fd_sc_hd__inv_2
 CORNERS := tt_025C_1v80 ss_100C_1v60
