@@ -13,7 +13,7 @@ namespace eval char {
     variable settle_base 1e-9
     variable settle_per_farad 8e4
 
-    # input pin capacitance is taken at this grid point (slew index, load index)
+    # input pin capacitance is taken at this grid point (slew index, load index), or the last of a shorter grid
     variable capacitance_point {2 0}
 
     # the first edge starts here, from the operating point
@@ -163,6 +163,9 @@ proc char::deck {options info ports inputs outputs arcs} {
     } else {
         set settle "$settle_base + $settle_per_farad * \$load"
     }
+    # three-state arcs first, so that a driver that never turns on is named before its data arcs
+    lappend lines {*}[three_state_deck $options $info $inputs $arcs $settle]
+
     foreach arc $arcs {
         lassign $arc name pin output others side sense kind
         if {$kind ne "combinational"} {
@@ -216,7 +219,6 @@ proc char::deck {options info ports inputs outputs arcs} {
         lappend lines "destroy all"
         lappend lines "end" "end"
     }
-    lappend lines {*}[three_state_deck $options $info $inputs $arcs $settle]
     lappend lines "echo \"done\"" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -324,8 +326,8 @@ proc char::three_state_deck {options info inputs arcs settle} {
     }
 
     # output capacitance in every input state that turns the driver off
-    lassign $capacitance_point slew_index
-    set ramp [expr {[lindex [dict get $options slews] $slew_index] * 1e-9 / 0.6}]
+    lassign [capacitance_slew_load [dict get $options slews] [dict get $options loads]] slew
+    set ramp [expr {$slew / 0.6}]
     set t0 $start
     set t1 [expr {$t0 + $ramp}]
     set t2 [expr {$t1 + $settle_base}]
@@ -539,6 +541,15 @@ proc char::grid_value {points arc slew load key} {
     dict get $points $arc [format %g $slew] [format %g $load] $key
 }
 
+# slew (s) and load (F) of the capacitance point
+proc char::capacitance_slew_load {slews loads} {
+    variable capacitance_point
+    lassign $capacitance_point slew_index load_index
+    set slew [lindex $slews [expr {min($slew_index, [llength $slews] - 1)}]]
+    set load [lindex $loads [expr {min($load_index, [llength $loads] - 1)}]]
+    list [expr {$slew * 1e-9}] [expr {$load * 1e-12}]
+}
+
 # tables and figures from the parsed log
 proc char::tables {options info inputs outputs arcs leakage points disables off area} {
     variable capacitance_point
@@ -654,9 +665,7 @@ proc char::tables {options info inputs outputs arcs leakage points disables off 
         if {[llength $mine] == 0} {
             fail "$cell: input $pin moves no output, so its capacitance is not measured"
         }
-        lassign $capacitance_point slew_index load_index
-        set s [expr {[lindex $slews $slew_index] * 1e-9}]
-        set c [expr {[lindex $loads $load_index] * 1e-12}]
+        lassign [capacitance_slew_load $slews $loads] s c
         set name [lindex $mine 0 0]
         set rise [expr {-[grid_value $points $name $s $c qin1] / $vdd * 1e12}]
         set fall [expr {[grid_value $points $name $s $c qin2] / $vdd * 1e12}]

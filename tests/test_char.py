@@ -115,7 +115,7 @@ def test_verilog_writer_refuses_missing_cell(tmp_path):
 def test_verilog_writer_refuses_garbled_liberty(tmp_path):
     text = (ROOT / "lib/thorn_tick__tt_025C_1v80.lib").read_text()
     garbled = tmp_path / "garbled.lib"
-    garbled.write_text(text[: len(text) // 2])
+    garbled.write_text(text[: text.index('cell ("dco_inv_1")') + 2000])
     run_ = run("verilog.tcl", garbled, "dco_inv_1", tmp_path / "dco_inv_1.v")
     assert run_.returncode == 1
     assert not (tmp_path / "dco_inv_1.v").exists()
@@ -124,7 +124,8 @@ def test_verilog_writer_refuses_garbled_liberty(tmp_path):
 def results_copy(tmp_path):
     folder = tmp_path / "char"
     for corner in CORNERS:
-        for cell in ["dco_inv_1", "sky130_fd_sc_hd__inv_2"]:
+        for cell in ["dco_inv_1", "dco_tinv_1", "dco_nand2b_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__einvp_1",
+                     "sky130_fd_sc_hd__nand2b_1"]:
             (folder / corner / cell).mkdir(parents=True)
             shutil.copy(result(cell, corner), folder / corner / cell / "result.tcl")
     return folder

@@ -90,6 +90,47 @@ def test_off_capacitance_by_small_signal(tmp_path):
     assert table == pytest.approx(small_signal, rel=0.3)
 
 
+def liberty_table(text, cell, timing_type, table, slew):
+    """One entry of a three-state table at a slew (the table is flat over the load)."""
+    start = text.index(f'cell ("{cell}")')
+    group = re.search(rf'timing_type : "{timing_type}";(.*?)\n            \}}', text[start:], re.S)
+    assert group, f"{cell} has no {timing_type} group"
+    body = re.search(rf"{table}\s*\(\s*\"\w+\"\s*\)\s*\{{(.*?)\}}", group[1], re.S)
+    assert body, f"{cell} has no {table} in {timing_type}"
+    index_1 = [float(v) for v in re.search(r'index_1\s*\(\s*"([^"]*)"', body[1])[1].split(",")]
+    rows = re.findall(r'"([^"]*)"', re.search(r"values\s*\((.*?)\)\s*;", body[1], re.S)[1])
+    return float(rows[index_1.index(slew)].split(",")[0])
+
+
+# second method: a plain deck, the driven level left from each rail, against the disable tables
+@pytest.mark.parametrize("level, table", [(VDD, "cell_rise"), (0, "cell_fall")])
+def test_disable_by_hand(tmp_path, level, table):
+    slew = 0.15
+    header = LIBERTY.read_text()
+    ramp = slew / 0.6
+    ports = re.search(r"^\.subckt dco_tinv_1 (.*)$", built(NETLIST).read_text(), re.M)[1].split()
+    wiring = {"A": "a", "EN": "en", "Z": "z", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    setup = [
+        f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+        ".temp 25",
+        f'.include "{NETLIST}"',
+        ".subckt dut a en z vpwr",
+        f"x1 {' '.join(wiring[port] for port in ports)} dco_tinv_1",
+        ".ends",
+        f".param vdd={VDD} alevel={level} ramp={ramp}n tedge=0.1n share=0.1",
+    ]
+    (tmp_path / "setup.sp").write_text("\n".join(setup) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    shutil.copy(CASES / "disable_by_hand.sp", tmp_path / "disable.sp")
+    simulation = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=tmp_path, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = re.search(r"^disable\s+=\s+([-0-9.eE+]+)", simulation.stdout, re.M)
+    assert found, f"the deck printed no disable delay\n{simulation.stdout[-2000:]}"
+    by_hand = float(found[1]) * 1e9
+    expected = liberty_table(header, "dco_tinv_1", "three_state_disable", table, slew)
+    assert abs(by_hand - expected) <= max(0.1 * abs(expected), 0.002)
+
+
 def test_liberty_holds_three_state_groups():
     text = LIBERTY.read_text()
     cell = text[text.index('cell ("dco_tinv_1")'):]
