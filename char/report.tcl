@@ -130,7 +130,8 @@ proc char::comparison {ours kit kit_group names} {
         set rise [kit_table $kit_group $kit_pin $kit_related $type rise_power $slew $load]
         set fall [kit_table $kit_group $kit_pin $kit_related $type fall_power $slew $load]
         set reference [expr {$rise eq "" || $fall eq "" ? "" : ($rise + $fall) * 1e3}]
-        lappend lines [row "rise plus fall energy, $where (fJ)" {*}$energy $reference 2]
+        lappend lines [row "rise plus fall energy, $kind$related to $pin at $slew ns, [expr {$load * 1e3}] fF (fJ)" \
+            {*}$energy $reference 2]
     }
     lappend lines [row "mean leakage (nW)" [dict get $ours mean_leakage] [dict get $kit mean_leakage] \
         [libread::attribute [lindex $kit_group 3] cell_leakage_power] 4]

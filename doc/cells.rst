@@ -12,7 +12,8 @@ poly bar between the diffusions, which is contacted at the left inside the
 npc band, and the li1 pad over that contact is pin A. The cell is 3 sites wide
 (1.38 by 2.72 um, 3.7536 um2), which meets its area goal, the area of the
 kit's inv_2, exactly. The nfet fingers are 0.5 um wide, so no device needs
-the special_nfet_01v8 name.
+the special_nfet_01v8 name. The pfets are pfet_01v8_hvt under the kit's hvtp
+band (see the template).
 
 =======  =========  =====================================
 port     direction  pin
@@ -28,29 +29,117 @@ VPWR     inout      met1 rail
 The sign-off's extraction gives 1.80 fF of wiring capacitance, and its logic
 check finds the transistors agree with the Verilog model at tt and ss.
 
-The table below sets dco_inv_1 beside the kit's inv_2 at tt, both
+The tables of this page set each cell beside its kit cell at tt, both
 characterised by our characteriser on the netlists of ``signoff extract``
-(``make lib``, copied from reports/kit_comparison.md, which also holds ss).
-Delays and transitions are at an input slew of 0.04 ns and a load of 8 fF.
+(``make lib``, copied from reports/kit_comparison.md, which also holds ss and
+a second load). Delays and transitions are at an input slew of 0.04 ns and a
+load of 8 fF.
 
 ===========================  =========  =======  =====
 figure                       dco_inv_1  inv_2    ratio
 ===========================  =========  =======  =====
 area (um2)                   3.7536     3.7536   1.00
-A capacitance (fF)           4.44       4.70     0.95
-cell_rise (ps)               47.0       61.5     0.76
-cell_fall (ps)               40.8       35.1     1.16
-rise_transition (ps)         40.6       52.6     0.77
-fall_transition (ps)         28.5       23.0     1.24
-rise plus fall energy (fJ)   8.46       9.44     0.90
-mean leakage (nW)            0.511      0.0094   54
+A capacitance (fF)           4.27       4.70     0.91
+cell_rise (ps)               60.4       61.5     0.98
+cell_fall (ps)               40.9       35.1     1.16
+rise_transition (ps)         51.6       52.6     0.98
+fall_transition (ps)         28.7       23.0     1.25
+rise plus fall energy (fJ)   8.68       9.45     0.92
+mean leakage (nW)            0.0093     0.0094   0.99
 ===========================  =========  =======  =====
 
-dco_inv_1 has the same pfet width as inv_2 (2.0 um) but in svt, where inv_2
-uses hvt, and a narrower nfet (1.0 against 1.3 um). So dco_inv_1 rises faster
-and falls slower than inv_2, and its two edges are closer. It leaks 54 times
-as much, almost all of it with A high, through the svt pfet. That follows
-from the template's choice of svt devices.
+dco_inv_1 has the pfet of inv_2 (2.0 um, hvt) and a narrower nfet (1.0
+against 1.3 um), so it rises as fast as inv_2, falls 16% slower and presents
+9% less input capacitance.
+
+dco_tinv_1
+----------
+
+dco_tinv_1 is the trim inverter (Z = !A while EN is high, released while EN is
+low). An inverter makes enb from EN. The stack puts the enable devices at the
+rails (nfet gated by EN, pfet by enb) and the A devices next to Z, the order
+that the trim sweep kept. The stack devices are 0.65 um (nfet) and 1.0 um
+(pfet), the enable inverter's are 0.42 um.
+
+The cell is 5 sites wide (2.30 by 2.72 um, 6.256 um2), the area of the kit's
+einvp_1 and exactly its locked bound, against our aim of 4 sites. In each row
+the middle poly column would carry EN on the nfet side and enb on the pfet
+side. Between the rows there is 0.6 um, where a poly contact must keep
+0.19 um from any diffusion (licon.14) and 0.235 um from pdiff. That leaves one
+band for poly contacts, and the middle column needs two of them, so the enb
+gate moves one pitch to the right of the EN gate and the row no longer fits
+4 sites. This follows from the arithmetic of the rules, and no 4-site file was
+drawn to DRC.
+
+=======  =========  =====================================
+port     direction  pin
+=======  =========  =====================================
+A        input      li1, covers the track crossing (2.07, 1.19)
+EN       input      li1, covers (0.69, 1.19)
+Z        output     li1, covers (2.07, 0.51)
+=======  =========  =====================================
+
+The extraction gives 2.98 fF of wiring capacitance.
+
+================================  ==========  =======  =====
+figure                            dco_tinv_1  einvp_1  ratio
+================================  ==========  =======  =====
+area (um2)                        6.256       6.256    1.00
+A capacitance (fF)                2.51        2.65     0.95
+EN capacitance (fF)               2.66        2.77     0.96
+Z capacitance, driver off (fF)    2.65        2.74     0.97
+cell_rise, A to Z (ps)            177.7       179.9    0.99
+cell_fall, A to Z (ps)            73.2        74.0     0.99
+enable, EN to Z rising (ps)       207.0       209.5    0.99
+enable, EN to Z falling (ps)      71.3        71.8     0.99
+disable from 0 (ps)               12.4        12.5     0.99
+disable from 1 (ps)               116.3       119.4    0.97
+rise plus fall energy, A (fJ)     7.68        8.02     0.96
+mean leakage (nW)                 0.0089      0.0089   1.00
+================================  ==========  =======  =====
+
+With the same devices, order and area as einvp_1, dco_tinv_1 gains nothing
+over the kit cell. It is our own drawing, which the sign-off's originality
+check confirms, and it keeps the DCO in cells whose every view we build.
+
+dco_nand2b_1
+------------
+
+dco_nand2b_1 is stage 0 of the DCO (Y = !(!A_N & B)). An inverter makes the
+enable's complement, the NAND has two 1.0 um pfets in parallel and two
+0.65 um nfets in series, with B's nfet next to Y so that the ring's edge
+discharges only the output. The A_N inverter has the same widths as the
+NAND devices, so each row has a single diffusion width, and three straight
+poly columns (A_N, its complement, B) fit 4 sites (1.84 by 2.72 um,
+5.0048 um2), 80% of the kit's nand2b_1.
+
+=======  =========  =====================================
+port     direction  pin
+=======  =========  =====================================
+A_N      input      li1, covers the track crossing (0.23, 1.19)
+B        input      li1, covers (1.61, 1.19)
+Y        output     li1, covers (1.61, 0.51)
+=======  =========  =====================================
+
+The extraction gives 2.41 fF of wiring capacitance.
+
+=============================  ============  =========  =====
+figure                         dco_nand2b_1  nand2b_1   ratio
+=============================  ============  =========  =====
+area (um2)                     5.0048        6.256      0.80
+A_N capacitance (fF)           2.55          1.50       1.70
+B capacitance (fF)             2.47          2.40       1.03
+cell_rise, B to Y (ps)         98.2          106.5      0.92
+cell_fall, B to Y (ps)         72.8          80.1       0.91
+cell_rise, A_N to Y (ps)       129.1         129.9      0.99
+cell_fall, A_N to Y (ps)       130.4         179.6      0.73
+rise plus fall energy, B (fJ)  7.68          10.57      0.73
+mean leakage (nW)              0.0115        0.0121     0.95
+=============================  ============  =========  =====
+
+The ring's path is B to Y, which is 8% to 9% faster than the kit's and takes
+27% less energy. A_N carries the static enable, so its larger capacitance
+and inverter cost nothing in the ring.
 
 dco_ring5
 ---------
@@ -80,19 +169,19 @@ for the frequency.
 ===============  ==========  =========  =========  ==============
 netlist          corner      frequency  swing      crossing count
 ===============  ==========  =========  =========  ==============
-extracted        tt          3.154 GHz  2.015 V    3.153 GHz
-schematic        tt          3.726 GHz  2.065 V    3.728 GHz
-extracted        ss          2.122 GHz  1.812 V    2.122 GHz
+extracted        tt          2.712 GHz  2.039 V    2.714 GHz
+schematic        tt          3.253 GHz  2.089 V    3.255 GHz
+extracted        ss          1.756 GHz  1.842 V    1.756 GHz
 ===============  ==========  =========  =========  ==============
 
 These figures come from ``signoff sim signoff/cells.toml ring5`` at each
-corner, with ``--schematic`` for the second row. The tt extracted figures are
-the same in the whole sign-off run. The extracted ring is 15% slower than its
-schematic, from 8.1 fF of wiring and the drawn diffusion areas, and the
-schematic figure lies within the 3.7 to 4.0 GHz that the design review found.
-The swing exceeds the supply by about 0.1 V at each rail. We take this to be
-the fast input edge coupling through the gate-to-drain capacitance of each
-stage, and the rows allow it.
+corner, with ``--schematic`` for the second row. The extracted ring is 17%
+slower than its schematic, from 8.1 fF of wiring and the drawn diffusion
+areas. The design review's 3.7 to 4.0 GHz was for svt pfets, and the hvt
+pfets that the cells now carry slow the rising edges. The swing exceeds the
+supply by about 0.1 V at each rail. We take this to be the fast input edge
+coupling through the gate-to-drain capacitance of each stage, and the rows
+allow it.
 
 The locked rows ring5_swing and ring5_freq hold the ring at tt only. Our own
 row ring5_swing_all asks for a swing of at least 1.44 V, 90% of the lowest
@@ -102,11 +191,16 @@ The unit test tests/test_ring5_second_method.py reruns both tt simulations and
 requires the crossing count within 2% of the measured frequency, and the
 extracted ring slower than the schematic by less than 40%.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 tests/faults/ring5_stage_cut.patch removes the met1 link from the output of
 stage 2 to the input of stage 3, and leaves both mcons enclosed, so the
 layout stays clean in DRC. The sign-off plants it twice: LVS of dco_ring5
 fails on it (8 nets against 7), and spec row ring5_swing fails, because the
 ring stops and osc_out rests at 1.8 V.
+
+tests/faults/tinv_swap.patch trades the A and EN labels of dco_tinv_1, so the
+port named A lands on the enable poly and the port named EN on the data poly.
+The layout stays clean in DRC, and the sign-off's LVS of dco_tinv_1 fails on
+it. The same fault planted in the block's RTL comes with the block.

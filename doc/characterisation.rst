@@ -37,9 +37,11 @@ Liberty header carries the kit's thresholds (50% for delay, 20% and 80% for
 slew, slew_derate_from_library 1) and a ``ramp`` normalized_driver_waveform
 that describes the same edge.
 
-After each edge the output is given 1 ns plus 40 ps for each fF of load to
+After each edge the output is given 1 ns plus 80 ps for each fF of load to
 settle. The characteriser checks that the output is within 2% of its rail
-before the next edge and stops otherwise.
+before the next edge and stops otherwise. The kit's einvp_1 drives 0.13 pF
+through two hvt pfets in series and needs the 80 ps, where 40 ps left its
+output 2% short of the rail.
 
 What is measured
 ----------------
@@ -69,14 +71,56 @@ the supply charges the load. rise_power is therefore the rising-output energy
 less C x V^2, and fall_power is the falling-output energy as it is, which can
 be a little negative, because the input edge couples charge back into VPWR
 through the gate. On dco_inv_1 at tt, 0.04 ns and 8 fF, rise_power is
-11.7 fJ and fall_power -3.2 fJ, so rise plus fall is 8.5 fJ (``make lib``).
+11.1 fJ and fall_power -2.5 fJ, so rise plus fall is 8.7 fJ (``make lib``).
 Taking C x V^2 off both edges would make that sum negative.
 
-With A low, dco_inv_1 leaks 6.7 pW at tt. This is mostly ngspice's default
-gmin across the off junctions. The sign-off's arcs check reports 0.22 pW for
-the same state at a gmin of 1e-15. We keep the default gmin, which is the
-one that the sign-off compares at, and read that figure as a floor of the
-simulator, not of the device.
+Leakage figures of a few pW are close to ngspice's default gmin across the
+off junctions (dco_inv_1 leaks 6.7 pW with A low at tt). We keep the default
+gmin, which is the one that the sign-off compares at, and read such figures
+as a floor of the simulator, not of the device.
+
+Three-state outputs
+-------------------
+
+A cell with a ``three_state`` function in char/cells.tcl (dco_tinv_1, and
+the kit's einvp_1 for the comparison) gets three more kinds of run in the
+same ngspice process. They come before the data arcs, so that a driver that
+never turns on is named in the message. Data arcs are simulated only in side
+states where the driver is on.
+
+=====================  ==========================================================
+item                   method
+=====================  ==========================================================
+enable                 EN rises with A held, and the output starts at the other
+                       rail: a switch ties it there until 20 ps before the ramp
+                       and then lets go. Delay, transition and energy are taken
+                       as for a data arc, and a falling EN follows. A measure
+                       with no number, or an output not at its level before the
+                       next edge, stops the run.
+disable                the output is held at vdd/2 by a source, so the driver
+                       carries current. The delay runs from EN at 50% to the
+                       source current falling to 10% of its value before the
+                       edge, once for each slew. Leaving 1 is cell_fall and
+                       leaving 0 is cell_rise, and the row is repeated over the
+                       loads, since a released output has no load to drive.
+output capacitance     with the driver off (EN low, A at each level), a source
+                       ramps the output from rail to rail; charge over swing,
+                       the mean of both levels and edges
+=====================  ==========================================================
+
+The Liberty writes ``three_state``, the output's capacitance, a
+``three_state_enable`` group (positive unate) with delay, transition and
+energy tables, and a ``three_state_disable`` group (negative unate) with
+cell_rise and cell_fall and scalar zero transitions, as the kit does. The
+energy of an enable is that of the pair of EN edges, less leakage and, for a
+rising output, the load's C x V^2. The Verilog model writes
+``assign Z = (~EN) ? 1'bz : (~A);`` and a specify delay from the enable
+tables only.
+
+The sign-off simulates the enable tables again, but not the disable tables or
+the output's capacitance ("entry types that are not simulated:
+three_state_disable"). Those two have second methods of their own (see
+below).
 
 Liberty and Verilog
 -------------------
@@ -90,7 +134,7 @@ stay out of it.
 ``char/verilog.tcl`` writes verilog/CELL.v from the typical Liberty. The
 function becomes an ``assign``, and the specify block takes cell_rise and
 cell_fall at the third entry of each index, an input slew of 0.15 ns and a
-load of 0.008 pF. For dco_inv_1 that is ``(A => Y) = (0.0829, 0.0705)``.
+load of 0.008 pF. For dco_inv_1 that is ``(A => Y) = (0.1098, 0.0704)``.
 
 The committed lib/, verilog/ and reports/ files are copies of the ones in
 build/, made by ``make refresh``. The sign-off holds the Liberty and Verilog
@@ -101,10 +145,11 @@ Run time
 
 ``make lib`` runs the extraction, then one characteriser a cell and corner
 through ``make -j`` with as many jobs as there are cores, then the merge and
-the Verilog writer. For dco_inv_1 and inv_2 at both corners it took 19 s on
-2 cores (``taskset -c 0,1 make lib`` after removing the built results). Each
-process takes about 8 s, of which about 6.7 s is ngspice loading the models
-(an operating point alone, timed on one core). CI prints the step's time.
+the Verilog writer. For the three cells and their kit cells at both corners
+(12 processes) it took 115 s on 2 cores (``taskset -c 0,1 make lib`` after
+removing the built results). An inverter takes about 8 s, of which about
+6.7 s is ngspice loading the models, and a three-state cell about 30 s. CI
+prints the step's time.
 
 Tests
 -----
@@ -126,6 +171,14 @@ test_char.py, writers                          the Verilog writer refuses a Libe
                                                and a cut Liberty; the merge refuses a result of
                                                another corner; the report refuses a missing, garbled
                                                or cut result
+test_char_three_state.py, failures             a netlist whose enable devices never turn on stops the
+                                               run at the enable arc
+test_char_three_state.py, planted bug          tests/faults/char_off_capacitance_driver_on.patch makes a
+                                               copy of the characteriser take the output capacitance
+                                               with the driver on, and the figure must then be over
+                                               ten times the product's
+test_char_three_state.py, views                the Liberty holds one enable, one disable and one data
+                                               group for dco_tinv_1, and the Verilog releases Z
 test_char_second_method.py                     see below
 =============================================  =======================================================
 
@@ -138,6 +191,17 @@ tt, 0.15 ns and 8 fF, as a plain deck. The test takes the ramp length from the
 Liberty header's normalized_driver_waveform and the thresholds from its
 header attributes, not from the characteriser's code, so a wrong ramp in the
 characteriser would show. Both delays of both cells agree with the tables
-within 5%. The deck also integrates the supply charge of both edges. That
-energy less C x V^2 is 7.99 fJ against 7.98 fJ for rise_power plus fall_power,
-within the test's 10%, which catches a factor of 2 or a wrong sign.
+within 5% (dco_inv_1 109.8 and 70.4 ps by hand, against 109.8 and 70.4 ps in
+the Liberty). The deck also integrates the supply charge of both edges. That
+energy less C x V^2 is 7.54 fJ against 7.54 fJ for rise_power plus
+fall_power, within the test's 10%, which catches a factor of 2 or a wrong
+sign.
+
+For dco_tinv_1, tests/cases/char/disable_by_hand.sp holds Z at mid-rail with
+A at each level and times EN's fall to the 10% current point, as a plain
+deck. Both disable delays at 0.15 ns must agree with the Liberty within 10%
+or 2 ps. tests/cases/char/off_capacitance_ac.sp measures the output's
+capacitance with the driver off by a small signal at mid-rail, a different
+method from charge over a full swing. On the kit's einvp_1 it gave 3.07 fF
+against 2.74 fF from the characteriser (run by hand), and the test holds
+dco_tinv_1 to 30%.

@@ -7,9 +7,9 @@ cells for SKY130: architecture* answers each one, and the test or step of
 the plan's order of work that covers it. The third round (findings 19 to 22)
 is entered with the routed block in step 5.
 
-Only dco_inv_1, the reference ring dco_ring5, the characteriser and the
-sign-off configuration are built so far, so most tests are named by the step
-that will build them.
+The DCO's three row cells, the reference ring dco_ring5, the characteriser,
+the trim sweep and the sign-off configuration are built so far, so most
+other tests are named by the step that will build them.
 
 Findings of the design review
 -----------------------------
@@ -30,7 +30,9 @@ Findings of the design review
      - high
      - The layout plant stays and fails LVS of dco_tinv_1. The RTL plant is
        caught by our connectivity check, which runs as the fault's command.
-     - Step 3 for the layout fault and step 5 for the RTL fault.
+     - Layout half built in step 3: fault tinv_swap_layout
+       (tests/faults/tinv_swap.patch) fails LVS of dco_tinv_1 in the
+       sign-off's faults check. The RTL fault comes with step 5.
    * - 2
      - With the DCO as start, the line holds edges of both senses. A ones
        count then gives the same code at phases that differ by half a DCO
@@ -119,8 +121,11 @@ Findings of the design review
      - The stack order and the sizes of dco_tinv_1 and dco_nand2b_1 come
        from a schematic sweep of all 16 codes at tt and ss before layout. The
        1% row stays binding.
-     - Step 3 for the schematic sweep and step 6 for spec row dco_step after
-       routing.
+     - Schematic half built in step 3: the trim sweep (``make sweep``, see
+       the trim sweep notes) gives a least step of 1.373% at tt and 1.404%
+       at ss with the enable devices at the rails, and
+       tests/test_trim_sweep.py holds it to 1.2%. Spec row dco_step after
+       routing comes with step 6.
    * - 12
      - With the window synchronised into the DCO domain, a stopped DCO never
        clears the counter, so freq_count repeats an old count and a dead
@@ -182,7 +187,10 @@ to 18.
      - high
      - No trim inverter on stage 0's node. The trim sweep holds code 15 with
        dco_en low for 5 ns at tt and ss.
-     - Step 3 for the stop case of the sweep, step 6 for spec row dco_stops.
+     - Stop case built in step 3: the trim sweep holds code 15 with the
+       enable low from 4 to 9 ns, and the output rests at 0.0 V at tt and ss
+       (``make sweep``, checked by tests/test_trim_sweep.py). Spec row
+       dco_stops comes with step 6.
    * - 17
      - Sequential characterisation done naively takes 11 to 41 minutes on 2
        cores against 8 for the whole library.
@@ -192,7 +200,8 @@ to 18.
        flip-flops first in the pool. Start counts are read from the logs of
        ``make lib``.
      - Step 4, with the time of ``make lib`` on 2 cores printed by CI. In
-       step 2 it took 19 s for dco_inv_1 and inv_2 at both corners.
+       step 2 it took 19 s for dco_inv_1 and inv_2 at both corners, and in
+       step 3 115 s for the three DCO cells and their kit cells.
    * - 18
      - Sizing the TDC buffer on the schematic misses the 18% that extraction
        adds, and a second method between a schematic line and extracted
@@ -203,6 +212,21 @@ to 18.
        and the second method.
      - Step 4, with the line bench on the extracted netlists and the LSB
        second-method test.
+
+Found while building
+--------------------
+
+The sign-off's abutment check found one case that no review had. Every kit
+cell draws hvtp from 1.25 um to its top edge across its whole width, and our
+first cells used svt pfets with no hvtp. Where two kit cells meet corner to
+corner across a row boundary and our cells fill the other two places, the
+two hvtp shapes touch at a single point and break hvtp.1 and hvtp.2. The
+check met this once a third cell changed its sample array (a kit tap above,
+a dfxtp_1 below, dco_inv_1 beside each), and a placer would make the same
+arrangement. All pfets of the library are now pfet_01v8_hvt under the kit's
+band (MASKHINTS_HVTP), and the check passes. The trim sweep was run again
+with the hvt devices, and the reference ring now runs at 2.71 GHz at tt,
+still inside its row.
 
 Second review of the plan
 -------------------------

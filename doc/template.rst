@@ -19,7 +19,8 @@ implants                      nsdm y = -0.19 to 1.015 um, psdm y = 1.355 to
                               2.91 um, both over the whole width
 npc                           y = 0.975 to 1.345 um, over the whole width
 standard-cell area            areaid.standardc over the whole cell
-devices                       nfet_01v8 and pfet_01v8 (svt), L = 0.15 um
+devices                       nfet_01v8 and pfet_01v8_hvt, L = 0.15 um
+hvtp                          y = 1.25 to 2.72 um, over the whole width
 least widths                  nfet 0.36 um, pfet 0.42 um
 signal pins                   li1, each over a routing track crossing
 wells                         VPB and VNB are ports, tied by the kit's
@@ -41,6 +42,7 @@ FIXED_BBOX               0 0 W 544                     LEF size and abutment box
                                                        nwell overhang
 MASKHINTS_NSDM           0 -38 W 203                   implant to the cell edge (nsdm.1)
 MASKHINTS_PSDM           0 271 W 582                   implant to the cell edge (psdm.1)
+MASKHINTS_HVTP           0 250 W 544                   hvtp band as every kit cell draws it
 MASKHINTS_NPC            0 195 W 269                   npc band that merges with the neighbours
 MASKHINTS_STDCELL        0 0 W 544                     areaid.standardc
 LEFclass                 CORE
@@ -67,10 +69,18 @@ are written whole all the same, as a read of the GDS in KLayout shows, so we
 leave the warning be.
 
 Transistors are painted as Magic's standard-cell types ``scnmos`` and
-``scpmos``. They extract as sky130_fd_pr__nfet_01v8 and
-sky130_fd_pr__pfet_01v8 and allow the standard-cell licon.11 spacing of
-0.05 um from a diffusion contact to the gate. We use no ``scpmoshvt``, so our
-cells carry no hvtp, and every kit neighbour ends its own hvtp at its edge.
+``scpmoshvt``. They extract as sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8_hvt and allow the standard-cell licon.11 spacing of
+0.05 um from a diffusion contact to the gate.
+
+The pfets are high-threshold because every kit cell, the tap included, draws
+hvtp from 1.25 um to the top edge across its whole width. The first library
+drew svt pfets and no hvtp. When two kit cells meet corner to corner across a
+row boundary and our cells fill the other two places, their hvtp shapes touch
+at a single point, which breaks hvtp.1 and hvtp.2. The sign-off's abutment
+check found this once a third cell changed its sample array (a kit tap above
+and a dfxtp_1 below, with dco_inv_1 beside each). A placer makes the same
+arrangement freely, so the cells now carry the kit's band and its device.
 
 An nfet narrower than 0.42 um is extracted by Magic inside areaid.standardc as
 sky130_fd_pr__special_nfet_01v8, and the kit's models have no nfet_01v8 bin

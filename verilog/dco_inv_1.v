@@ -16,7 +16,7 @@ module dco_inv_1 (
     assign Y = (~A);
 
     specify
-        (A => Y) = (0.0829, 0.0705);
+        (A => Y) = (0.1098, 0.0704);
     endspecify
 endmodule
 `endcelldefine

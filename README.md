@@ -9,22 +9,27 @@ block stay in kit cells. Each cell aims at less area than the kit cell of the
 same function and strength. The same block is also built from kit cells alone,
 to compare area, delay and energy.
 
-So far the library holds one row cell, `dco_inv_1`, the inverter of the DCO
-stages, and the reference ring `dco_ring5`, five `dco_inv_1` in a ring with a
-kit tap cell at each end. Both pass DRC, abutment, LVS, the LEF check and the
-originality check of the sign-off, and the ring runs at 3.15 GHz with a
-2.02 V swing at tt after extraction. dco_inv_1 has Liberty at tt and ss from
-our own Tcl characteriser, which the sign-off's liberty and arcs checks pass,
-and a Verilog model written from that Liberty. The cell frame is described in
-[doc/template.rst](doc/template.rst), the cells and the ring in
-[doc/cells.rst](doc/cells.rst), the characteriser in
+So far the library holds three row cells of the DCO: `dco_inv_1`, the
+inverter of stages 1 to 4, `dco_nand2b_1`, stage 0 with the enable, and
+`dco_tinv_1`, the three-state trim inverter. The reference ring `dco_ring5`
+holds five `dco_inv_1` with a kit tap cell at each end. All pass DRC,
+abutment, LVS, the LEF check and the originality check of the sign-off, and
+the ring runs at 2.71 GHz with a 2.04 V swing at tt after extraction. The row
+cells have Liberty at tt and ss from our own Tcl characteriser, which the
+sign-off's liberty and arcs checks pass, and Verilog models written from that
+Liberty. The sizes of the trim inverter and the NAND come from a sweep of all
+16 trim codes of the DCO core schematic at both corners.
+
+The cell frame is described in [doc/template.rst](doc/template.rst), the
+cells and the ring in [doc/cells.rst](doc/cells.rst), the trim sweep in
+[doc/trim_sweep.rst](doc/trim_sweep.rst), the characteriser in
 [doc/characterisation.rst](doc/characterisation.rst), and the review of the
 plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
 ```
-make          # every view: Magic and xschem views, then make lib and the kit comparison report
+make          # every view: Magic and xschem views, make lib, the trim sweep and the kit comparison report
 make test     # our own unit tests, then signoff run signoff/cells.toml
 ```
 
@@ -34,6 +39,8 @@ and writes the Liberty files and the Verilog models into build/.
 `make refresh` copies the built LEF, Liberty, Verilog and kit comparison
 report over the committed ones. The sign-off holds the committed LEF, Liberty
 and Verilog equal to a fresh build.
+`make sweep` runs the trim sweep of the DCO core schematic, one ngspice
+process a corner, and writes build/trim_sweep/CORNER/sweep.txt.
 `make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
 from `flow/magic/ring5.tcl`.
 
@@ -55,8 +62,8 @@ These are used where they are installed on the machine, with the kit under
 | Magic 8.3 | layout, extraction, LEF and GDS, with the kit's sky130A.magicrc |
 | xschem 3.4 | schematics and symbols, netlisted in batch |
 | netgen 1.5 | LVS, run by `signoff` |
-| ngspice 45 | the characteriser, and the ring bench run by `signoff` |
-| tclsh 8.6 | the characteriser, the Liberty and Verilog writers and the report |
+| ngspice 45 | the characteriser, the trim sweep, and the ring bench run by `signoff` |
+| tclsh 8.6 | the characteriser, the Liberty and Verilog writers, the report and the trim sweep script |
 | KLayout 0.30 | the kit's DRC deck, run by `signoff` |
 | Python 3 and pytest | bench scripts and unit tests |
 
@@ -74,7 +81,7 @@ and netgen. pytest is installed from PyPI by `.ci/run` where it is missing.
 | char/ | the Tcl characteriser, the Liberty and Verilog writers and the kit comparison report |
 | reports/ | short generated reports |
 | flow/magic/, flow/xschem/ | batch scripts for Magic and xschem |
-| benches/ | ngspice decks and bench scripts |
+| benches/ | ngspice decks, bench scripts and the DCO core schematic |
 | signoff/ | cells.toml, the locked cells.limits.toml, pending |
 | tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | design notes |

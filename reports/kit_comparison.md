@@ -10,31 +10,149 @@ point, a reference only, because the kit's tables come from another simulation.
 | figure | dco_inv_1 | sky130_fd_sc_hd__inv_2 | ratio | kit Liberty |
 |---|---|---|---|---|
 | area (um2) | 3.7536 | 3.7536 | 1.00 | 3.7536 |
-| A capacitance (fF) | 4.44 | 4.70 | 0.95 | 4.46 |
-| cell_rise, A to Y at 0.04 ns, 8.0 fF (ps) | 47.0 | 61.5 | 0.76 | 55.1 |
-| cell_fall, A to Y at 0.04 ns, 8.0 fF (ps) | 40.8 | 35.1 | 1.16 | 35.0 |
-| rise_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 40.6 | 52.6 | 0.77 | 44.4 |
-| fall_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 28.5 | 23.0 | 1.24 | 23.7 |
-| cell_rise, A to Y at 0.15 ns, 32.0 fF (ps) | 157.2 | 201.5 | 0.78 | 179.3 |
+| A capacitance (fF) | 4.27 | 4.70 | 0.91 | 4.46 |
+| cell_rise, A to Y at 0.04 ns, 8.0 fF (ps) | 60.4 | 61.5 | 0.98 | 55.1 |
+| cell_fall, A to Y at 0.04 ns, 8.0 fF (ps) | 40.9 | 35.1 | 1.16 | 35.0 |
+| rise_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 51.6 | 52.6 | 0.98 | 44.4 |
+| fall_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 28.7 | 23.0 | 1.25 | 23.7 |
+| cell_rise, A to Y at 0.15 ns, 32.0 fF (ps) | 200.4 | 201.5 | 0.99 | 179.3 |
 | cell_fall, A to Y at 0.15 ns, 32.0 fF (ps) | 134.8 | 115.6 | 1.17 | 112.4 |
-| rise_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 142.9 | 178.5 | 0.80 | 155.3 |
-| fall_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 103.5 | 84.3 | 1.23 | 86.3 |
-| rise plus fall energy, A to Y at 0.04 ns, 8.0 fF (fJ) | 8.46 | 9.44 | 0.90 | 8.47 |
-| mean leakage (nW) | 0.5110 | 0.0094 | 54.41 | 0.0042 |
+| rise_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 177.6 | 178.5 | 0.99 | 155.3 |
+| fall_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 103.6 | 84.3 | 1.23 | 86.3 |
+| rise plus fall energy, A to Y at 0.04 ns, 8.0 fF (fJ) | 8.68 | 9.45 | 0.92 | 8.47 |
+| mean leakage (nW) | 0.0093 | 0.0094 | 0.99 | 0.0042 |
 
 ## dco_inv_1 against sky130_fd_sc_hd__inv_2 at ss_100C_1v60
 
 | figure | dco_inv_1 | sky130_fd_sc_hd__inv_2 | ratio | kit Liberty |
 |---|---|---|---|---|
 | area (um2) | 3.7536 | 3.7536 | 1.00 | 3.7536 |
-| A capacitance (fF) | 4.38 | 4.60 | 0.95 | 4.46 |
-| cell_rise, A to Y at 0.04 ns, 8.0 fF (ps) | 57.3 | 80.8 | 0.71 | 79.9 |
+| A capacitance (fF) | 4.18 | 4.60 | 0.91 | 4.46 |
+| cell_rise, A to Y at 0.04 ns, 8.0 fF (ps) | 79.0 | 80.8 | 0.98 | 79.9 |
 | cell_fall, A to Y at 0.04 ns, 8.0 fF (ps) | 58.2 | 47.6 | 1.22 | 57.5 |
-| rise_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 51.7 | 72.6 | 0.71 | 70.2 |
-| fall_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 44.2 | 32.9 | 1.34 | 40.9 |
-| cell_rise, A to Y at 0.15 ns, 32.0 fF (ps) | 187.6 | 258.4 | 0.73 | 251.7 |
-| cell_fall, A to Y at 0.15 ns, 32.0 fF (ps) | 187.8 | 153.7 | 1.22 | 182.3 |
-| rise_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 177.7 | 244.5 | 0.73 | 241.1 |
-| fall_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 153.0 | 114.4 | 1.34 | 144.2 |
-| rise plus fall energy, A to Y at 0.04 ns, 8.0 fF (fJ) | 7.31 | 8.14 | 0.90 | 7.71 |
-| mean leakage (nW) | 2.8276 | 0.0119 | 237.49 | 4.5745 |
+| rise_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 71.2 | 72.6 | 0.98 | 70.2 |
+| fall_transition, A to Y at 0.04 ns, 8.0 fF (ps) | 44.5 | 32.9 | 1.35 | 40.9 |
+| cell_rise, A to Y at 0.15 ns, 32.0 fF (ps) | 256.7 | 258.4 | 0.99 | 251.7 |
+| cell_fall, A to Y at 0.15 ns, 32.0 fF (ps) | 187.7 | 153.7 | 1.22 | 182.3 |
+| rise_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 243.1 | 244.5 | 0.99 | 241.1 |
+| fall_transition, A to Y at 0.15 ns, 32.0 fF (ps) | 153.2 | 114.4 | 1.34 | 144.2 |
+| rise plus fall energy, A to Y at 0.04 ns, 8.0 fF (fJ) | 7.46 | 8.14 | 0.92 | 7.71 |
+| mean leakage (nW) | 0.0084 | 0.0119 | 0.71 | 4.5745 |
+
+## dco_tinv_1 against sky130_fd_sc_hd__einvp_1 at tt_025C_1v80
+
+| figure | dco_tinv_1 | sky130_fd_sc_hd__einvp_1 | ratio | kit Liberty |
+|---|---|---|---|---|
+| area (um2) | 6.2560 | 6.2560 | 1.00 | 6.2560 |
+| A capacitance (fF) | 2.51 | 2.65 | 0.95 | 2.40 |
+| EN capacitance (fF) | 2.66 | 2.77 | 0.96 | 2.52 |
+| Z capacitance, driver off (fF) | 2.65 | 2.74 | 0.97 | 1.93 |
+| cell_rise, A to Z at 0.04 ns, 8.0 fF (ps) | 177.7 | 179.9 | 0.99 | 135.3 |
+| cell_fall, A to Z at 0.04 ns, 8.0 fF (ps) | 73.2 | 74.0 | 0.99 | 61.9 |
+| rise_transition, A to Z at 0.04 ns, 8.0 fF (ps) | 204.4 | 205.7 | 0.99 | 148.8 |
+| fall_transition, A to Z at 0.04 ns, 8.0 fF (ps) | 69.6 | 70.1 | 0.99 | 53.5 |
+| cell_rise, A to Z at 0.15 ns, 32.0 fF (ps) | 587.7 | 589.8 | 1.00 | 504.4 |
+| cell_fall, A to Z at 0.15 ns, 32.0 fF (ps) | 240.9 | 241.8 | 1.00 | 223.3 |
+| rise_transition, A to Z at 0.15 ns, 32.0 fF (ps) | 702.8 | 704.1 | 1.00 | 596.9 |
+| fall_transition, A to Z at 0.15 ns, 32.0 fF (ps) | 241.3 | 241.7 | 1.00 | 219.3 |
+| rise plus fall energy, A to Z at 0.04 ns, 8.0 fF (fJ) | 7.68 | 8.02 | 0.96 | 6.99 |
+| cell_rise, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 207.0 | 209.5 | 0.99 | 171.5 |
+| cell_fall, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 71.3 | 71.8 | 0.99 | 61.8 |
+| rise_transition, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 204.4 | 205.7 | 0.99 | 148.8 |
+| fall_transition, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 69.4 | 69.8 | 0.99 | 53.9 |
+| cell_rise, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 597.9 | 600.9 | 0.99 | 523.1 |
+| cell_fall, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 233.4 | 233.8 | 1.00 | 218.1 |
+| rise_transition, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 702.8 | 704.1 | 1.00 | 593.5 |
+| fall_transition, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 241.4 | 241.8 | 1.00 | 219.8 |
+| rise plus fall energy, three state enable, EN to Z at 0.04 ns, 8.0 fF (fJ) | 25.88 | 26.67 | 0.97 | - |
+| cell_rise, three state disable, EN to Z at 0.04 ns, 8.0 fF (ps) | 12.4 | 12.5 | 0.99 | 13.5 |
+| cell_fall, three state disable, EN to Z at 0.04 ns, 8.0 fF (ps) | 116.3 | 119.4 | 0.97 | 109.2 |
+| cell_rise, three state disable, EN to Z at 0.15 ns, 32.0 fF (ps) | 12.9 | 13.0 | 0.99 | 16.5 |
+| cell_fall, three state disable, EN to Z at 0.15 ns, 32.0 fF (ps) | 166.6 | 169.6 | 0.98 | 160.3 |
+| mean leakage (nW) | 0.0089 | 0.0089 | 1.00 | 0.0014 |
+
+## dco_tinv_1 against sky130_fd_sc_hd__einvp_1 at ss_100C_1v60
+
+| figure | dco_tinv_1 | sky130_fd_sc_hd__einvp_1 | ratio | kit Liberty |
+|---|---|---|---|---|
+| area (um2) | 6.2560 | 6.2560 | 1.00 | 6.2560 |
+| A capacitance (fF) | 2.45 | 2.60 | 0.94 | 2.40 |
+| EN capacitance (fF) | 2.58 | 2.70 | 0.96 | 2.40 |
+| Z capacitance, driver off (fF) | 2.78 | 2.87 | 0.97 | 1.95 |
+| cell_rise, A to Z at 0.04 ns, 8.0 fF (ps) | 255.5 | 258.7 | 0.99 | 222.8 |
+| cell_fall, A to Z at 0.04 ns, 8.0 fF (ps) | 113.9 | 115.3 | 0.99 | 123.9 |
+| rise_transition, A to Z at 0.04 ns, 8.0 fF (ps) | 293.6 | 295.4 | 0.99 | 248.1 |
+| fall_transition, A to Z at 0.04 ns, 8.0 fF (ps) | 116.6 | 117.4 | 0.99 | 120.1 |
+| cell_rise, A to Z at 0.15 ns, 32.0 fF (ps) | 832.6 | 836.0 | 1.00 | 816.3 |
+| cell_fall, A to Z at 0.15 ns, 32.0 fF (ps) | 370.4 | 371.9 | 1.00 | 444.3 |
+| rise_transition, A to Z at 0.15 ns, 32.0 fF (ps) | 1004.4 | 1006.2 | 1.00 | 989.1 |
+| fall_transition, A to Z at 0.15 ns, 32.0 fF (ps) | 401.5 | 402.2 | 1.00 | 483.7 |
+| rise plus fall energy, A to Z at 0.04 ns, 8.0 fF (fJ) | 6.43 | 6.70 | 0.96 | 6.27 |
+| cell_rise, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 307.2 | 311.1 | 0.99 | 292.4 |
+| cell_fall, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 112.6 | 113.3 | 0.99 | 121.6 |
+| rise_transition, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 293.6 | 295.4 | 0.99 | 248.4 |
+| fall_transition, three state enable, EN to Z at 0.04 ns, 8.0 fF (ps) | 116.2 | 116.9 | 0.99 | 119.2 |
+| cell_rise, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 880.0 | 884.2 | 1.00 | 885.5 |
+| cell_fall, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 364.2 | 365.0 | 1.00 | 438.5 |
+| rise_transition, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 1004.4 | 1006.2 | 1.00 | 987.9 |
+| fall_transition, three state enable, EN to Z at 0.15 ns, 32.0 fF (ps) | 401.5 | 402.2 | 1.00 | 485.4 |
+| rise plus fall energy, three state enable, EN to Z at 0.04 ns, 8.0 fF (fJ) | 21.26 | 21.90 | 0.97 | - |
+| cell_rise, three state disable, EN to Z at 0.04 ns, 8.0 fF (ps) | 23.0 | 23.3 | 0.99 | 25.9 |
+| cell_fall, three state disable, EN to Z at 0.04 ns, 8.0 fF (ps) | 175.7 | 180.9 | 0.97 | 193.5 |
+| cell_rise, three state disable, EN to Z at 0.15 ns, 32.0 fF (ps) | 13.0 | 13.2 | 0.98 | 13.7 |
+| cell_fall, three state disable, EN to Z at 0.15 ns, 32.0 fF (ps) | 229.0 | 234.0 | 0.98 | 250.3 |
+| mean leakage (nW) | 0.0116 | 0.0116 | 1.00 | 2.8525 |
+
+## dco_nand2b_1 against sky130_fd_sc_hd__nand2b_1 at tt_025C_1v80
+
+| figure | dco_nand2b_1 | sky130_fd_sc_hd__nand2b_1 | ratio | kit Liberty |
+|---|---|---|---|---|
+| area (um2) | 5.0048 | 6.2560 | 0.80 | 6.2560 |
+| A_N capacitance (fF) | 2.55 | 1.50 | 1.70 | 1.40 |
+| B capacitance (fF) | 2.47 | 2.40 | 1.03 | 2.40 |
+| cell_rise, A_N to Y at 0.04 ns, 8.0 fF (ps) | 129.1 | 129.9 | 0.99 | 127.1 |
+| cell_fall, A_N to Y at 0.04 ns, 8.0 fF (ps) | 130.4 | 179.6 | 0.73 | 164.8 |
+| rise_transition, A_N to Y at 0.04 ns, 8.0 fF (ps) | 110.2 | 104.1 | 1.06 | 97.6 |
+| fall_transition, A_N to Y at 0.04 ns, 8.0 fF (ps) | 71.6 | 81.7 | 0.88 | 76.4 |
+| cell_rise, A_N to Y at 0.15 ns, 32.0 fF (ps) | 333.8 | 340.2 | 0.98 | 327.5 |
+| cell_fall, A_N to Y at 0.15 ns, 32.0 fF (ps) | 308.9 | 362.1 | 0.85 | 339.6 |
+| rise_transition, A_N to Y at 0.15 ns, 32.0 fF (ps) | 362.3 | 355.8 | 1.02 | 335.6 |
+| fall_transition, A_N to Y at 0.15 ns, 32.0 fF (ps) | 242.3 | 248.3 | 0.98 | 235.9 |
+| rise plus fall energy, A_N to Y at 0.04 ns, 8.0 fF (fJ) | 24.40 | 20.72 | 1.18 | 9.14 |
+| cell_rise, B to Y at 0.04 ns, 8.0 fF (ps) | 98.2 | 106.5 | 0.92 | 97.5 |
+| cell_fall, B to Y at 0.04 ns, 8.0 fF (ps) | 72.8 | 80.1 | 0.91 | 77.0 |
+| rise_transition, B to Y at 0.04 ns, 8.0 fF (ps) | 101.6 | 111.7 | 0.91 | 98.2 |
+| fall_transition, B to Y at 0.04 ns, 8.0 fF (ps) | 70.4 | 75.4 | 0.93 | 70.6 |
+| cell_rise, B to Y at 0.15 ns, 32.0 fF (ps) | 326.4 | 335.4 | 0.97 | 305.8 |
+| cell_fall, B to Y at 0.15 ns, 32.0 fF (ps) | 240.5 | 241.9 | 0.99 | 234.4 |
+| rise_transition, B to Y at 0.15 ns, 32.0 fF (ps) | 353.3 | 363.3 | 0.97 | 324.8 |
+| fall_transition, B to Y at 0.15 ns, 32.0 fF (ps) | 242.2 | 247.2 | 0.98 | 236.5 |
+| rise plus fall energy, B to Y at 0.04 ns, 8.0 fF (fJ) | 7.68 | 10.57 | 0.73 | 9.95 |
+| mean leakage (nW) | 0.0115 | 0.0121 | 0.95 | 0.0023 |
+
+## dco_nand2b_1 against sky130_fd_sc_hd__nand2b_1 at ss_100C_1v60
+
+| figure | dco_nand2b_1 | sky130_fd_sc_hd__nand2b_1 | ratio | kit Liberty |
+|---|---|---|---|---|
+| area (um2) | 5.0048 | 6.2560 | 0.80 | 6.2560 |
+| A_N capacitance (fF) | 2.50 | 1.45 | 1.72 | 1.32 |
+| B capacitance (fF) | 2.42 | 2.35 | 1.03 | 2.40 |
+| cell_rise, A_N to Y at 0.04 ns, 8.0 fF (ps) | 182.1 | 189.7 | 0.96 | 209.7 |
+| cell_fall, A_N to Y at 0.04 ns, 8.0 fF (ps) | 196.8 | 289.1 | 0.68 | 342.4 |
+| rise_transition, A_N to Y at 0.04 ns, 8.0 fF (ps) | 151.9 | 144.7 | 1.05 | 154.5 |
+| fall_transition, A_N to Y at 0.04 ns, 8.0 fF (ps) | 119.3 | 134.8 | 0.89 | 168.9 |
+| cell_rise, A_N to Y at 0.15 ns, 32.0 fF (ps) | 469.1 | 482.4 | 0.97 | 524.2 |
+| cell_fall, A_N to Y at 0.15 ns, 32.0 fF (ps) | 464.1 | 560.3 | 0.83 | 675.8 |
+| rise_transition, A_N to Y at 0.15 ns, 32.0 fF (ps) | 496.2 | 488.3 | 1.02 | 525.0 |
+| fall_transition, A_N to Y at 0.15 ns, 32.0 fF (ps) | 403.1 | 412.3 | 0.98 | 529.9 |
+| rise plus fall energy, A_N to Y at 0.04 ns, 8.0 fF (fJ) | 19.96 | 16.78 | 1.19 | 7.54 |
+| cell_rise, B to Y at 0.04 ns, 8.0 fF (ps) | 131.9 | 143.4 | 0.92 | 147.6 |
+| cell_fall, B to Y at 0.04 ns, 8.0 fF (ps) | 113.7 | 128.0 | 0.89 | 161.2 |
+| rise_transition, B to Y at 0.04 ns, 8.0 fF (ps) | 140.3 | 153.5 | 0.91 | 156.1 |
+| fall_transition, B to Y at 0.04 ns, 8.0 fF (ps) | 118.1 | 126.3 | 0.94 | 160.6 |
+| cell_rise, B to Y at 0.15 ns, 32.0 fF (ps) | 431.8 | 444.2 | 0.97 | 453.9 |
+| cell_fall, B to Y at 0.15 ns, 32.0 fF (ps) | 370.1 | 379.3 | 0.98 | 482.4 |
+| rise_transition, B to Y at 0.15 ns, 32.0 fF (ps) | 484.1 | 497.3 | 0.97 | 513.3 |
+| fall_transition, B to Y at 0.15 ns, 32.0 fF (ps) | 403.1 | 411.2 | 0.98 | 530.3 |
+| rise plus fall energy, B to Y at 0.04 ns, 8.0 fF (fJ) | 6.48 | 8.74 | 0.74 | 8.26 |
+| mean leakage (nW) | 0.0170 | 0.0140 | 1.22 | 3.9264 |
