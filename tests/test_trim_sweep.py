@@ -141,3 +141,43 @@ def test_code0_against_liberty():
     lines = (ROOT / "build/trim_sweep" / TYPICAL / "sweep.txt").read_text().splitlines()
     measured = float(next(line.split()[3] for line in lines if line.split()[:2] == ["code", "0"]))
     assert estimate == pytest.approx(measured, rel=0.3)
+
+
+def test_step_under_margin_is_reported(tmp_path):
+    def slow_top(text):
+        twelve = float(re.search(r"^code 12 freq_ghz (\S+)", text, re.M)[1])
+        return re.sub(r"^code 13 freq_ghz \S+", f"code 13 freq_ghz {twelve * 1.0119:.6f}", text, flags=re.M)
+    run = report(edited(tmp_path, slow_top))
+    assert run.returncode == 0, run.stderr
+    line = next(line for line in run.stdout.splitlines() if line.startswith("step_min_pct"))
+    assert "below our margin of 1.2%" in line
+
+
+# 10% of vdd from a rail: 0.17 V at 1.8 V passes, 0.19 V does not
+@pytest.mark.parametrize("level, stops", [("0.17", "1"), ("0.19", "0")])
+def test_stop_level_just_past_the_limit(tmp_path, level, stops):
+    run = report(edited(tmp_path, lambda t: t.replace("stop vmin 1e-07 vmax 2e-07", f"stop vmin 1e-07 vmax {level}")))
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["stops"][0] == stops
+
+
+@pytest.mark.parametrize("low, oscillates", [("0.17", "1"), ("0.19", "0")])
+def test_swing_just_past_the_limit(tmp_path, low, oscillates):
+    run = report(edited(tmp_path, lambda t: re.sub(r"^(code 4 freq_ghz \S+) vmin \S+", rf"\1 vmin {low}", t, flags=re.M)))
+    assert run.returncode == 0, run.stderr
+    assert figures(run.stdout)["oscillates"] == [oscillates]
+
+
+def test_liberty_estimate_refuses_missing_liberty(tmp_path):
+    run = subprocess.run(["tclsh", SCRIPT, "liberty", tmp_path / "none.lib"], capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "none.lib" in run.stderr
+
+
+def test_liberty_estimate_refuses_netlist_without_core(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a y\n.ends\n")
+    run = subprocess.run(["tclsh", SCRIPT, "liberty", ROOT / "lib" / f"thorn_tick__{TYPICAL}.lib", netlist],
+                         capture_output=True, text=True)
+    assert run.returncode == 1
+    assert "holds no instance of dco_core" in run.stderr
