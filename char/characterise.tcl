@@ -98,7 +98,6 @@ proc char::hold {pin value} {
 
 proc char::deck {options info ports inputs outputs arcs} {
     variable measures
-    variable start
     variable settle_base
     variable settle_per_farad
     set cell [dict get $options cell]
@@ -182,19 +181,11 @@ proc char::deck {options info ports inputs outputs arcs} {
         }
         lappend lines "foreach slew $slews_s"
         lappend lines "foreach load $loads_f"
-        lappend lines "let ramp = \$slew / 0.6"
-        lappend lines "let t0 = $start"
-        lappend lines "let t1 = t0 + ramp"
-        lappend lines "let t2 = t1 + $settle"
-        lappend lines "let t3 = t2 + ramp"
-        lappend lines "let tstop = t3 + $settle"
-        lappend lines "let tmax = 1e-12 + ramp / 200"
-        lappend lines "let tend = tstop - tmax"
+        lappend lines {*}[pulse_times $settle]
         lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]"
         lappend lines "alter $load_cap = \$load"
         lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
-        lappend lines "meas tran in1 trig v($in) val=$low rise=1 targ v($in) val=$high rise=1"
-        lappend lines "meas tran in2 trig v($in) val=$high fall=1 targ v($in) val=$low fall=1"
+        lappend lines {*}[input_edges $in $vdd]
         lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $first=1"
         lappend lines "meas tran d2 trig v($in) val=$mid fall=1 targ v($out) val=$mid td=\$&t2 $second=1"
         foreach edge {1 2} direction [list $first $second] {
@@ -204,16 +195,7 @@ proc char::deck {options info ports inputs outputs arcs} {
                 lappend lines "meas tran s$edge trig v($out) val=$high [td $edge]fall=1 targ v($out) val=$low [td $edge]fall=1"
             }
         }
-        lappend lines "meas tran qin1 integ i([source_name $pin]) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qin2 integ i([source_name $pin]) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran qpwr1 integ i($vpwr) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qpwr2 integ i($vpwr) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran qpb1 integ i($vpb) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qpb2 integ i($vpb) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran end1 find v($out) at=\$&t2"
-        lappend lines "meas tran end2 find v($out) at=\$&tend"
-        lappend lines "let window1 = t2 - t0"
-        lappend lines "let window2 = tstop - t2"
+        lappend lines {*}[charges $pin $out]
         set fields [lmap field $measures {string cat $field = \$& $field}]
         lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
         lappend lines "destroy all"
@@ -239,8 +221,6 @@ proc char::three_state_deck {options info inputs arcs settle} {
     set high [format %.6g [expr {$vdd * 0.8}]]
     set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
     set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
-    set vpwr [source_name VPWR]
-    set vpb [source_name VPB]
 
     set lines {}
     foreach arc $arcs {
@@ -262,38 +242,21 @@ proc char::three_state_deck {options info inputs arcs settle} {
         lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 $other 1 $other \]"
         lappend lines "foreach slew $slews_s"
         lappend lines "foreach load $loads_f"
-        lappend lines "let ramp = \$slew / 0.6"
-        lappend lines "let t0 = $start"
-        lappend lines "let t1 = t0 + ramp"
-        lappend lines "let t2 = t1 + $settle"
-        lappend lines "let t3 = t2 + ramp"
-        lappend lines "let tstop = t3 + $settle"
-        lappend lines "let tmax = 1e-12 + ramp / 200"
-        lappend lines "let tend = tstop - tmax"
+        lappend lines {*}[pulse_times $settle]
         lappend lines "let free = t0 - $release"
         lappend lines "let freed = free + 1e-12"
         lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 1 \$&free 1 \$&freed 0 \]"
         lappend lines "alter @[source_name $pin]\[pwl\] = \[ 0 0 \$&t0 0 \$&t1 $vdd \$&t2 $vdd \$&t3 0 \]"
         lappend lines "alter c_$o = \$load"
         lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
-        lappend lines "meas tran in1 trig v($in) val=$low rise=1 targ v($in) val=$high rise=1"
-        lappend lines "meas tran in2 trig v($in) val=$high fall=1 targ v($in) val=$low fall=1"
+        lappend lines {*}[input_edges $in $vdd]
         lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $edge=1"
         if {$level} {
             lappend lines "meas tran s1 trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
         } else {
             lappend lines "meas tran s1 trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
         }
-        lappend lines "meas tran qin1 integ i([source_name $pin]) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qin2 integ i([source_name $pin]) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran qpwr1 integ i($vpwr) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qpwr2 integ i($vpwr) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran qpb1 integ i($vpb) from=\$&t0 to=\$&t2"
-        lappend lines "meas tran qpb2 integ i($vpb) from=\$&t2 to=\$&tstop"
-        lappend lines "meas tran end1 find v($out) at=\$&t2"
-        lappend lines "meas tran end2 find v($out) at=\$&tend"
-        lappend lines "let window1 = t2 - t0"
-        lappend lines "let window2 = tstop - t2"
+        lappend lines {*}[charges $pin $out]
         set fields [lmap field $enable_measures {string cat $field = \$& $field}]
         lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
         lappend lines "destroy all"
@@ -358,6 +321,46 @@ proc char::three_state_deck {options info inputs arcs settle} {
         lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 1 0 \]"
     }
     return $lines
+}
+
+# times of a rising then a falling input edge, each followed by its settling time
+proc char::pulse_times {settle} {
+    variable start
+    list \
+        "let ramp = \$slew / 0.6" \
+        "let t0 = $start" \
+        "let t1 = t0 + ramp" \
+        "let t2 = t1 + $settle" \
+        "let t3 = t2 + ramp" \
+        "let tstop = t3 + $settle" \
+        "let tmax = 1e-12 + ramp / 200" \
+        "let tend = tstop - tmax"
+}
+
+# 20% to 80% time of both input edges
+proc char::input_edges {in vdd} {
+    set low [format %.6g [expr {$vdd * 0.2}]]
+    set high [format %.6g [expr {$vdd * 0.8}]]
+    list \
+        "meas tran in1 trig v($in) val=$low rise=1 targ v($in) val=$high rise=1" \
+        "meas tran in2 trig v($in) val=$high fall=1 targ v($in) val=$low fall=1"
+}
+
+# input and supply charge of each edge, and the output at the end of each
+proc char::charges {pin out} {
+    set vpwr [source_name VPWR]
+    set vpb [source_name VPB]
+    list \
+        "meas tran qin1 integ i([source_name $pin]) from=\$&t0 to=\$&t2" \
+        "meas tran qin2 integ i([source_name $pin]) from=\$&t2 to=\$&tstop" \
+        "meas tran qpwr1 integ i($vpwr) from=\$&t0 to=\$&t2" \
+        "meas tran qpwr2 integ i($vpwr) from=\$&t2 to=\$&tstop" \
+        "meas tran qpb1 integ i($vpb) from=\$&t0 to=\$&t2" \
+        "meas tran qpb2 integ i($vpb) from=\$&t2 to=\$&tstop" \
+        "meas tran end1 find v($out) at=\$&t2" \
+        "meas tran end2 find v($out) at=\$&tend" \
+        "let window1 = t2 - t0" \
+        "let window2 = tstop - t2"
 }
 
 # measures of the second edge start at t2

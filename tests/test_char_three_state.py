@@ -22,6 +22,28 @@ def off_capacitance(path):
     return float(run_.stdout)
 
 
+def hand_run(folder, deck, parameters):
+    """Run a plain deck beside a setup.sp that wraps dco_tinv_1 as dut a en z vpwr."""
+    ports = re.search(r"^\.subckt dco_tinv_1 (.*)$", built(NETLIST).read_text(), re.M)[1].split()
+    wiring = {"A": "a", "EN": "en", "Z": "z", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+    setup = [
+        f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+        ".temp 25",
+        f'.include "{NETLIST}"',
+        ".subckt dut a en z vpwr",
+        f"x1 {' '.join(wiring[port] for port in ports)} dco_tinv_1",
+        ".ends",
+        f".param vdd={VDD} {parameters}",
+    ]
+    folder.mkdir(exist_ok=True)
+    (folder / "setup.sp").write_text("\n".join(setup) + "\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    shutil.copy(CASES / deck, folder / deck)
+    simulation = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+    return simulation.stdout
+
+
 def built(path):
     if not path.exists():
         pytest.fail(f"{path} is missing: run make lib first")
@@ -62,29 +84,12 @@ def test_off_capacitance_by_small_signal(tmp_path):
     pin = cell[cell.index('pin ("Z")'):]
     table = float(re.search(r"^\s*capacitance\s*:\s*([-0-9.eE]+)\s*;", pin, re.M)[1])
 
-    ports = re.search(r"^\.subckt dco_tinv_1 (.*)$", built(NETLIST).read_text(), re.M)[1].split()
-    wiring = {"A": "a", "EN": "en", "Z": "z", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
     frequency = 1e6
     values = []
     for level in (0, VDD):
-        folder = tmp_path / f"a{level}"
-        folder.mkdir()
-        setup = [
-            f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-            ".temp 25",
-            f'.include "{NETLIST}"',
-            ".subckt dut a en z vpwr",
-            f"x1 {' '.join(wiring[port] for port in ports)} dco_tinv_1",
-            ".ends",
-            f".param vdd={VDD} alevel={level} freq={frequency}",
-        ]
-        (folder / "setup.sp").write_text("\n".join(setup) + "\n")
-        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-        shutil.copy(CASES / "off_capacitance_ac.sp", folder / "ac.sp")
-        simulation = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=folder, capture_output=True, text=True,
-                                    env=dict(os.environ, OMP_NUM_THREADS="1"))
-        found = re.search(r"^capacitance = ([-0-9.eE+]+)$", simulation.stdout, re.M)
-        assert found, f"the deck printed no capacitance\n{simulation.stdout[-2000:]}"
+        output = hand_run(tmp_path / f"a{level}", "off_capacitance_ac.sp", f"alevel={level} freq={frequency}")
+        found = re.search(r"^capacitance = ([-0-9.eE+]+)$", output, re.M)
+        assert found, f"the deck printed no capacitance\n{output[-2000:]}"
         values.append(float(found[1]) * 1e12)
     small_signal = sum(values) / len(values)
     assert table == pytest.approx(small_signal, rel=0.3)
@@ -108,24 +113,9 @@ def test_disable_by_hand(tmp_path, level, table):
     slew = 0.15
     header = LIBERTY.read_text()
     ramp = slew / 0.6
-    ports = re.search(r"^\.subckt dco_tinv_1 (.*)$", built(NETLIST).read_text(), re.M)[1].split()
-    wiring = {"A": "a", "EN": "en", "Z": "z", "VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
-    setup = [
-        f'.lib "{os.environ["PDK_ROOT"]}/sky130A/libs.tech/combined/sky130.lib.spice" tt',
-        ".temp 25",
-        f'.include "{NETLIST}"',
-        ".subckt dut a en z vpwr",
-        f"x1 {' '.join(wiring[port] for port in ports)} dco_tinv_1",
-        ".ends",
-        f".param vdd={VDD} alevel={level} ramp={ramp}n tedge=0.1n share=0.1",
-    ]
-    (tmp_path / "setup.sp").write_text("\n".join(setup) + "\n")
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    shutil.copy(CASES / "disable_by_hand.sp", tmp_path / "disable.sp")
-    simulation = subprocess.run(["ngspice", "-b", "disable.sp"], cwd=tmp_path, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = re.search(r"^disable\s+=\s+([-0-9.eE+]+)", simulation.stdout, re.M)
-    assert found, f"the deck printed no disable delay\n{simulation.stdout[-2000:]}"
+    output = hand_run(tmp_path, "disable_by_hand.sp", f"alevel={level} ramp={ramp}n tedge=0.1n share=0.1")
+    found = re.search(r"^disable = ([-0-9.eE+]+)$", output, re.M)
+    assert found, f"the deck printed no disable delay\n{output[-2000:]}"
     by_hand = float(found[1]) * 1e9
     expected = liberty_table(header, "dco_tinv_1", "three_state_disable", table, slew)
     assert abs(by_hand - expected) <= max(0.1 * abs(expected), 0.002)

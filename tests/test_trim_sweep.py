@@ -83,11 +83,16 @@ def test_least_step_in_both_orders(freqs, least, code):
     assert int(at) == code
 
 
-def test_step_under_one_percent_is_reported(tmp_path):
-    def slow_top(text):
+def step_at_13(percent):
+    """An edit that sets the step from code 12 to 13."""
+    def edit(text):
         twelve = float(re.search(r"^code 12 freq_ghz (\S+)", text, re.M)[1])
-        return re.sub(r"^code 13 freq_ghz \S+", f"code 13 freq_ghz {twelve * 1.0099:.6f}", text, flags=re.M)
-    run = report(edited(tmp_path, slow_top))
+        return re.sub(r"^code 13 freq_ghz \S+", f"code 13 freq_ghz {twelve * (1 + percent / 100):.6f}", text, flags=re.M)
+    return edit
+
+
+def test_step_under_one_percent_is_reported(tmp_path):
+    run = report(edited(tmp_path, step_at_13(0.99)))
     assert run.returncode == 0, run.stderr
     line = next(line for line in run.stdout.splitlines() if line.startswith("step_min_pct"))
     assert line.startswith("step_min_pct 0.990 from code 12 to 13")
@@ -144,10 +149,7 @@ def test_code0_against_liberty():
 
 
 def test_step_under_margin_is_reported(tmp_path):
-    def slow_top(text):
-        twelve = float(re.search(r"^code 12 freq_ghz (\S+)", text, re.M)[1])
-        return re.sub(r"^code 13 freq_ghz \S+", f"code 13 freq_ghz {twelve * 1.0119:.6f}", text, flags=re.M)
-    run = report(edited(tmp_path, slow_top))
+    run = report(edited(tmp_path, step_at_13(1.19)))
     assert run.returncode == 0, run.stderr
     line = next(line for line in run.stdout.splitlines() if line.startswith("step_min_pct"))
     assert "below our margin of 1.2%" in line
