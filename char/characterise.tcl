@@ -153,8 +153,6 @@ proc char::deck {options info ports inputs outputs arcs} {
 
     # arcs: each input edge pair at every grid point
     set mid [format %.6g [expr {$vdd / 2.0}]]
-    set low [format %.6g [expr {$vdd * 0.2}]]
-    set high [format %.6g [expr {$vdd * 0.8}]]
     set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
     set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
     if {[dict get $options settle] ne ""} {
@@ -189,17 +187,10 @@ proc char::deck {options info ports inputs outputs arcs} {
         lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $first=1"
         lappend lines "meas tran d2 trig v($in) val=$mid fall=1 targ v($out) val=$mid td=\$&t2 $second=1"
         foreach edge {1 2} direction [list $first $second] {
-            if {$direction eq "rise"} {
-                lappend lines "meas tran s$edge trig v($out) val=$low [td $edge]rise=1 targ v($out) val=$high [td $edge]rise=1"
-            } else {
-                lappend lines "meas tran s$edge trig v($out) val=$high [td $edge]fall=1 targ v($out) val=$low [td $edge]fall=1"
-            }
+            lappend lines [output_slew $edge $direction $out $vdd]
         }
         lappend lines {*}[charges $pin $out]
-        set fields [lmap field $measures {string cat $field = \$& $field}]
-        lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
-        lappend lines "destroy all"
-        lappend lines "end" "end"
+        lappend lines {*}[point_end $name $measures]
     }
     lappend lines "echo \"done\"" ".endc" ".end"
     return [join $lines \n]\n
@@ -217,8 +208,6 @@ proc char::three_state_deck {options info inputs arcs settle} {
     variable capacitance_point
     set vdd [dict get $options corner vdd]
     set mid [format %.6g [expr {$vdd / 2.0}]]
-    set low [format %.6g [expr {$vdd * 0.2}]]
-    set high [format %.6g [expr {$vdd * 0.8}]]
     set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
     set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
 
@@ -251,16 +240,9 @@ proc char::three_state_deck {options info inputs arcs settle} {
         lappend lines "tran \$&tmax \$&tstop 0 \$&tmax"
         lappend lines {*}[input_edges $in $vdd]
         lappend lines "meas tran d1 trig v($in) val=$mid rise=1 targ v($out) val=$mid $edge=1"
-        if {$level} {
-            lappend lines "meas tran s1 trig v($out) val=$low rise=1 targ v($out) val=$high rise=1"
-        } else {
-            lappend lines "meas tran s1 trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
-        }
+        lappend lines [output_slew 1 $edge $out $vdd]
         lappend lines {*}[charges $pin $out]
-        set fields [lmap field $enable_measures {string cat $field = \$& $field}]
-        lappend lines "echo \"arc $name \$slew \$load [join $fields { }]\""
-        lappend lines "destroy all"
-        lappend lines "end" "end"
+        lappend lines {*}[point_end $name $enable_measures]
 
         # disable: the output is held at mid-rail, so the driver's current shows when it turns off
         lappend lines "* disable arc $name"
@@ -361,6 +343,22 @@ proc char::charges {pin out} {
         "meas tran end2 find v($out) at=\$&tend" \
         "let window1 = t2 - t0" \
         "let window2 = tstop - t2"
+}
+
+# 20% to 80% time of one output edge
+proc char::output_slew {edge direction out vdd} {
+    set low [format %.6g [expr {$vdd * 0.2}]]
+    set high [format %.6g [expr {$vdd * 0.8}]]
+    if {$direction eq "rise"} {
+        return "meas tran s$edge trig v($out) val=$low [td $edge]rise=1 targ v($out) val=$high [td $edge]rise=1"
+    }
+    return "meas tran s$edge trig v($out) val=$high [td $edge]fall=1 targ v($out) val=$low [td $edge]fall=1"
+}
+
+# one line of figures for the grid point, then the next point
+proc char::point_end {name measures} {
+    set fields [lmap field $measures {string cat $field = \$& $field}]
+    list "echo \"arc $name \$slew \$load [join $fields { }]\"" "destroy all" "end" "end"
 }
 
 # measures of the second edge start at t2
