@@ -205,7 +205,6 @@ proc char::three_state_deck {options info inputs arcs settle} {
     variable release
     variable start
     variable settle_base
-    variable capacitance_point
     set vdd [dict get $options corner vdd]
     set mid [format %.6g [expr {$vdd / 2.0}]]
     set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
