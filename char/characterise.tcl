@@ -552,7 +552,6 @@ proc char::capacitance_slew_load {slews loads} {
 
 # tables and figures from the parsed log
 proc char::tables {options info inputs outputs arcs leakage points disables off area} {
-    variable capacitance_point
     set cell [dict get $options cell]
     set corner [dict get $options corner]
     set corner_name [dict get $corner name]
