@@ -200,8 +200,9 @@ sign.
 For dco_tinv_1, tests/cases/char/disable_by_hand.sp holds Z at mid-rail with
 A at each level and times EN's fall to the 10% current point, as a plain
 deck. Both disable delays at 0.15 ns must agree with the Liberty within 10%
-or 2 ps. tests/cases/char/off_capacitance_ac.sp measures the output's
+or 2 ps, and they gave 12.9 and 166.6 ps against 12.9 and 166.6 ps in the
+Liberty. tests/cases/char/off_capacitance_ac.sp measures the output's
 capacitance with the driver off by a small signal at mid-rail, a different
-method from charge over a full swing. On the kit's einvp_1 it gave 3.07 fF
-against 2.74 fF from the characteriser (run by hand), and the test holds
-dco_tinv_1 to 30%.
+method from charge over a full swing. For dco_tinv_1 it gave 2.97 fF against
+2.65 fF in the Liberty, and the test holds it to 30%. These figures come
+from the test's own decks, run once more from a script to print them.
