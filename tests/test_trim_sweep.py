@@ -22,7 +22,7 @@ def tcl(script):
 
 
 def edited(tmp_path, edit):
-    text = (CASES / "sweep.log").read_text()
+    text = (CASES / "sweep_output.txt").read_text()
     path = tmp_path / "ngspice.log"
     path.write_text(edit(text))
     return path
@@ -33,7 +33,7 @@ def figures(text):
 
 
 def test_good_case_reads():
-    run = report(CASES / "sweep.log")
+    run = report(CASES / "sweep_output.txt")
     assert run.returncode == 0, run.stderr
     found = figures(run.stdout)
     assert float(found["step_min_pct"][0]) == pytest.approx(2.0, abs=0.01)
