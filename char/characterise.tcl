@@ -96,6 +96,11 @@ proc char::hold {pin value} {
     return "alter @[source_name $pin]\[pwl\] = \[ 0 $value 1 $value \]"
 }
 
+# inputs held at the levels of one state
+proc char::hold_state {pins state vdd} {
+    lmap pin $pins bit $state {hold $pin [level $bit $vdd]}
+}
+
 proc char::deck {options info ports inputs outputs arcs} {
     variable measures
     variable settle_base
@@ -142,9 +147,7 @@ proc char::deck {options info ports inputs outputs arcs} {
     set vpwr [source_name VPWR]
     set vpb [source_name VPB]
     foreach state [vectors [llength $inputs]] {
-        foreach pin $inputs bit $state {
-            lappend lines [hold $pin [level $bit $vdd]]
-        }
+        lappend lines {*}[hold_state $inputs $state $vdd]
         lappend lines "op"
         lappend lines "let leak = -$vdd * (i($vpwr) + i($vpb))"
         lappend lines "echo \"leak [join $state {}] power=\$&leak\""
@@ -174,9 +177,7 @@ proc char::deck {options info ports inputs outputs arcs} {
         set first [expr {$sense eq "negative_unate" ? "fall" : "rise"}]
         set second [expr {$sense eq "negative_unate" ? "rise" : "fall"}]
         lappend lines "* arc $name"
-        foreach other $others bit $side {
-            lappend lines [hold $other [level $bit $vdd]]
-        }
+        lappend lines {*}[hold_state $others $side $vdd]
         lappend lines "foreach slew $slews_s"
         lappend lines "foreach load $loads_f"
         lappend lines {*}[pulse_times $settle]
@@ -224,9 +225,7 @@ proc char::three_state_deck {options info inputs arcs settle} {
 
         # enable from the other rail, then disable
         lappend lines "* enable arc $name"
-        foreach input $others bit $side {
-            lappend lines [hold $input [level $bit $vdd]]
-        }
+        lappend lines {*}[hold_state $others $side $vdd]
         lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 $other 1 $other \]"
         lappend lines "foreach slew $slews_s"
         lappend lines "foreach load $loads_f"
@@ -285,9 +284,7 @@ proc char::three_state_deck {options info inputs arcs settle} {
                 continue
             }
             lappend lines "* $output with the driver off, inputs [join $state {}]"
-            foreach input $inputs bit $state {
-                lappend lines [hold $input [level $bit $vdd]]
-            }
+            lappend lines {*}[hold_state $inputs $state $vdd]
             lappend lines "alter c_$o = 1e-18"
             lappend lines "alter @v_sw_$o\[pwl\] = \[ 0 1 1 1 \]"
             lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 $t0 0 $t1 $vdd $t2 $vdd $t3 0 \]"
