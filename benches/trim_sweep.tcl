@@ -35,7 +35,7 @@ proc sweep::run {corner out} {
     if {![dict exists $span $process]} {
         char::fail "no transient span for process $process"
     }
-    set typical [expr {[dict get $corner process] eq "tt"}]
+    set typical [expr {$process eq "tt"}]
     set model [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
 
     file delete -force $out
@@ -49,18 +49,7 @@ proc sweep::run {corner out} {
         ".param long=$typical" ""] \n]
     char::write_file [file join $out dco_core.spice] [char::read_file $netlist "no netlist $netlist: run flow/xschem/netlist.sh dco_core"]
     char::write_file [file join $out trim_sweep.sp] [char::read_file $deck]
-    char::write_file [file join $out .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-
-    set log [file join $out ngspice.log]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $out
-    set status [catch {exec ngspice -b trim_sweep.sp > $log 2>@1} message]
-    cd $here
-    if {$status && ![file exists $log]} {
-        char::fail "ngspice did not start: $message"
-    }
-    return $log
+    char::run_ngspice $out trim_sweep.sp
 }
 
 # figures of one run; any line of ours that does not read stops the report
@@ -241,7 +230,8 @@ proc sweep::report {result corner} {
 }
 
 # Code-0 frequency from Liberty: the five stages in turn, each at the load of its node and
-# the slew of the stage before, around the ring until the slews settle.
+# the slew of the stage before; the fourth turn around the ring gives the period, by which
+# the slews have settled from their start.
 proc sweep::liberty_frequency {lib netlist} {
     set stages {x0 B Y x1 A Y x2 A Y x3 A Y x4 A Y}
     set instances [instances $netlist]
@@ -254,9 +244,13 @@ proc sweep::liberty_frequency {lib netlist} {
         dict set tables $name [stage_tables $lib $cell $pin $output]
         dict set loads [dict get $instances $name pins $output] 0.0
     }
+    set bodies {}
     dict for {name instance} $instances {
         set cell [dict get $instance cell]
-        set body [lindex [libread::cell $lib $cell] 3]
+        if {![dict exists $bodies $cell]} {
+            dict set bodies $cell [lindex [libread::cell $lib $cell] 3]
+        }
+        set body [dict get $bodies $cell]
         dict for {pin net} [dict get $instance pins] {
             if {![dict exists $loads $net]} {
                 continue
@@ -267,7 +261,7 @@ proc sweep::liberty_frequency {lib netlist} {
             }
             set pin_body [lindex $group 0 3]
             set direction [libread::attribute $pin_body direction]
-            if {$direction eq "output" && [catch {libread::attribute $pin_body three_state}]} {
+            if {$direction eq "output" && [libread::attribute $pin_body three_state ""] eq ""} {
                 continue
             }
             dict set loads $net [expr {[dict get $loads $net] + [libread::attribute $pin_body capacitance]}]

@@ -156,8 +156,7 @@ proc char::deck {options info ports inputs outputs arcs} {
 
     # arcs: each input edge pair at every grid point
     set mid [format %.6g [expr {$vdd / 2.0}]]
-    set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
-    set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
+    lassign [grid_seconds $options] slews_s loads_f
     if {[dict get $options settle] ne ""} {
         set settle "[expr {[dict get $options settle] * 1e-9}]"
     } else {
@@ -208,8 +207,7 @@ proc char::three_state_deck {options info inputs arcs settle} {
     variable settle_base
     set vdd [dict get $options corner vdd]
     set mid [format %.6g [expr {$vdd / 2.0}]]
-    set slews_s [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}]
-    set loads_f [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
+    lassign [grid_seconds $options] slews_s loads_f
 
     set lines {}
     foreach arc $arcs {
@@ -299,6 +297,12 @@ proc char::three_state_deck {options info inputs arcs settle} {
         lappend lines "alter @v_hold_$o\[pwl\] = \[ 0 0 1 0 \]"
     }
     return $lines
+}
+
+# the grid in seconds and farads, as the deck's foreach loops print them
+proc char::grid_seconds {options} {
+    list [lmap value [dict get $options slews] {format %g [expr {$value * 1e-9}]}] \
+         [lmap value [dict get $options loads] {format %g [expr {$value * 1e-12}]}]
 }
 
 # times of a rising then a falling input edge, each followed by its settling time
@@ -391,8 +395,7 @@ proc char::arcs {info inputs} {
                 if {$sense ne "negative_unate"} {
                     fail "[dict get $info name]: $pin enables $output on its falling edge, which the characteriser does not handle yet"
                 }
-                set vector [lmap name $inputs {expr {$name eq $pin ? 1 : [lindex $side [lsearch -exact $others $name]]}}]
-                set level [evaluate $function $inputs $vector]
+                set level [evaluate $function $inputs [full_state $inputs $pin 1 $others $side]]
                 lappend arcs [list "$pin:$output:z$index" $pin $output $others $side positive_unate three_state $level]
                 incr index
             }
@@ -405,31 +408,19 @@ proc char::three_state {info} {
     expr {[dict exists $info three_state] ? [dict get $info three_state] : {}}
 }
 
+# every input's level: the pin at bit, the others at their side state
+proc char::full_state {inputs pin bit others side} {
+    lmap name $inputs {expr {$name eq $pin ? $bit : [lindex $side [lsearch -exact $others $name]]}}
+}
+
 # whether the driver is off in a side state, at either level of the pin
 proc char::driver_off {off inputs pin others side} {
     foreach bit {0 1} {
-        set vector [lmap name $inputs {expr {$name eq $pin ? $bit : [lindex $side [lsearch -exact $others $name]]}}]
-        if {[evaluate $off $inputs $vector]} {
+        if {[evaluate $off $inputs [full_state $inputs $pin $bit $others $side]]} {
             return 1
         }
     }
     return 0
-}
-
-proc char::run_ngspice {out deck} {
-    write_file [file join $out char.sp] $deck
-    write_file [file join $out .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-
-    set log [file join $out ngspice.log]
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $out
-    set status [catch {exec ngspice -b char.sp >> $log 2>@1} message]
-    cd $here
-    if {$status && ![file exists $log]} {
-        fail "ngspice did not start: $message"
-    }
-    return [read_file $log]
 }
 
 proc char::point_name {cell corner arc slew load} {
@@ -623,14 +614,7 @@ proc char::tables {options info inputs outputs arcs leakage points disables off 
                         set window [grid_value $points $name $s $c window$number]
 
                         # leakage of the state the edge ends in
-                        set state {}
-                        foreach input $inputs {
-                            if {$input eq $pin} {
-                                lappend state [expr {$number == 1 ? 1 : 0}]
-                            } else {
-                                lappend state [lindex $side [lsearch -exact $others $input]]
-                            }
-                        }
+                        set state [full_state $inputs $pin [expr {$number == 1}] $others $side]
                         set energy [expr {-$vdd * $charge - [dict get $leakage [join $state {}]] * $window}]
                         if {$edge eq "rise"} {
                             set energy [expr {$energy - $c * $vdd * $vdd}]
@@ -744,7 +728,7 @@ proc char::three_state_tables {options inputs arcs leakage points disables} {
                     set leaked 0.0
                     foreach number {1 2} bit {1 0} {
                         set charge [expr {$charge + [grid_value $points $name $s $c qpwr$number] + [grid_value $points $name $s $c qpb$number]}]
-                        set state [lmap input $inputs {expr {$input eq $pin ? $bit : [lindex $side [lsearch -exact $others $input]]}}]
+                        set state [full_state $inputs $pin $bit $others $side]
                         set leaked [expr {$leaked + [dict get $leakage [join $state {}]] * [grid_value $points $name $s $c window$number]}]
                     }
                     set energy [expr {-$vdd * $charge - $leaked}]
@@ -818,7 +802,8 @@ proc char::main {argv} {
 
     set out [dict get $options out]
     file delete -force $out
-    set log [run_ngspice $out [deck $options $info $ports $inputs $outputs $arcs]]
+    write_file [file join $out char.sp] [deck $options $info $ports $inputs $outputs $arcs]
+    set log [read_file [run_ngspice $out char.sp]]
     lassign [parse $log $options $inputs $arcs] leakage points disables off
     set result [tables $options $info $inputs $outputs $arcs $leakage $points $disables $off $area]
     write_result [file join $out result.tcl] $result

@@ -101,6 +101,21 @@ proc char::toml_value {value key path} {
     return $value
 }
 
+# one single-threaded ngspice run of a deck in its own folder; its output goes to ngspice.log
+proc char::run_ngspice {out deck} {
+    write_file [file join $out .spiceinit] "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+    set log [file join $out ngspice.log]
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $out
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$status && ![file exists $log]} {
+        fail "ngspice did not start: $message"
+    }
+    return $log
+}
+
 # corners of the locked specification
 proc char::read_corners {path} {
     set corners [lmap corner [read_tables $path corner] {check_corner $corner $path}]
@@ -283,7 +298,7 @@ proc char::read_result {path} {
         }
         dict set result {*}$line
     }
-    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage} {
+    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage three_state output_pins} {
         if {![dict exists $result $key]} {
             fail "$path has no $key"
         }
@@ -296,11 +311,6 @@ proc char::read_result {path} {
     dict for {when value} [dict get $result leakage] {
         if {![is_number $value]} {
             fail "$path: leakage when $when is not a number"
-        }
-    }
-    foreach key {three_state output_pins} {
-        if {![dict exists $result $key]} {
-            dict set result $key {}
         }
     }
     dict for {output off} [dict get $result three_state] {

@@ -139,11 +139,15 @@ proc libread::group {body type argument} {
     return [lindex $found 0]
 }
 
-proc libread::attribute {body name} {
+# a simple attribute; with a default, a missing one gives the default
+proc libread::attribute {body name args} {
     foreach statement $body {
         if {[lindex $statement 0] eq "simple" && [lindex $statement 1] eq $name} {
             return [lindex $statement 2]
         }
+    }
+    if {[llength $args] == 1} {
+        return [lindex $args 0]
     }
     char::fail "Liberty: no attribute $name"
 }

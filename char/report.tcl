@@ -48,9 +48,7 @@ proc char::kit_table {cell_group pin related type table slew load} {
     }
     foreach timing [libread::groups [lindex $pin_group 3] timing] {
         set body [lindex $timing 3]
-        if {[catch {libread::attribute $body timing_type} kit_type]} {
-            set kit_type combinational
-        }
+        set kit_type [libread::attribute $body timing_type combinational]
         if {[libread::attribute $body related_pin] eq $related && $kit_type eq $type} {
             return [libread::lookup [libread::table [libread::group $body $table *]] $slew $load]
         }

@@ -34,7 +34,8 @@ proc char::verilog {path cell} {
             output {
                 lappend outputs $name
                 set expression [verilog_expression [libread::attribute $pin_body function]]
-                if {![catch {libread::attribute $pin_body three_state} off]} {
+                set off [libread::attribute $pin_body three_state ""]
+                if {$off ne ""} {
                     set expression "[verilog_expression $off] ? 1'bz : $expression"
                 }
                 lappend functions $name $expression
@@ -43,7 +44,7 @@ proc char::verilog {path cell} {
                     set related [libread::attribute $timing_body related_pin]
 
                     # a release has no level to reach, so only the enable times the path
-                    if {![catch {libread::attribute $timing_body timing_type} type] && $type eq "three_state_disable"} {
+                    if {[libread::attribute $timing_body timing_type combinational] eq "three_state_disable"} {
                         continue
                     }
                     set delays {}
