@@ -1,6 +1,8 @@
 CELLS := dco_inv_1 dco_ring5 dco_tinv_1 dco_nand2b_1
 LIB_CELLS := dco_inv_1 dco_tinv_1 dco_nand2b_1
-KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2b_1
+KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2b_1 sky130_fd_sc_hd__dfxtp_1
+# the longest characterisations, started first in the pool
+FLIP_FLOPS := sky130_fd_sc_hd__dfxtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -13,11 +15,12 @@ SHELL := bash
 # step with its time; the step's own exit status is kept
 timed = start=$$SECONDS; status=0; $(2) || status=$$?; echo "step $(1): $$((SECONDS - start)) s"; exit $$status
 
-CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl
+CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl char/sequential.tcl
 LIBS := $(foreach corner,$(CORNERS),build/lib/thorn_tick__$(corner).lib)
 VERILOG := $(foreach cell,$(LIB_CELLS),build/verilog/$(cell).v)
 SWEEPS := $(foreach corner,$(CORNERS),build/trim_sweep/$(corner)/sweep.txt)
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
+FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
 .PHONY: all views lib lib-files sweep reports test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
@@ -51,7 +54,7 @@ build/trim_sweep/%/sweep.txt: build/xschem/dco_core.spice benches/trim_sweep.sp 
 lib: views
 	@$(call timed,characterisation,$(MAKE) --no-print-directory -j$(JOBS) lib-files)
 
-lib-files: $(LIBS) $(VERILOG) $(RESULTS)
+lib-files: $(FLIP_FLOP_RESULTS) $(LIBS) $(VERILOG) $(RESULTS)
 
 build/extracted/done: $(foreach cell,$(LIB_CELLS),cells/$(cell)/$(cell).mag build/xschem/$(cell).spice) signoff/cells.toml
 	signoff extract signoff/cells.toml --out build/extracted/log $(LIB_CELLS) $(KIT_CELLS)

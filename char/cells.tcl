@@ -16,6 +16,11 @@ namespace eval char {
             outputs {Y "!(!A_N & B)"}
             kit sky130_fd_sc_hd__nand2b_1
         }
+        tdc_dff_1 {
+            outputs {Q IQ}
+            flip_flop {clocked_on CLK next_state D state {Q positive}}
+            kit sky130_fd_sc_hd__dfxtp_1
+        }
         sky130_fd_sc_hd__inv_2 {
             outputs {Y "!A"}
         }
@@ -25,6 +30,10 @@ namespace eval char {
         }
         sky130_fd_sc_hd__nand2b_1 {
             outputs {Y "!(!A_N & B)"}
+        }
+        sky130_fd_sc_hd__dfxtp_1 {
+            outputs {Q IQ}
+            flip_flop {clocked_on CLK next_state D state {Q positive a_1059_315 negative}}
         }
     }
 }

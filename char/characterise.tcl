@@ -3,6 +3,7 @@
 
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] cells.tcl]
+source [file join [file dirname [info script]] sequential.tcl]
 
 namespace eval char {
     # grid: input slew (ns, 20% to 80%) by load (pF)
@@ -35,7 +36,7 @@ namespace eval char {
 }
 
 proc char::usage {} {
-    fail "usage: tclsh char/characterise.tcl CELL CORNER ?-netlist FILE? ?-out DIR? ?-slews NS...? ?-loads PF...? ?-settle NS?"
+    fail "usage: tclsh char/characterise.tcl CELL CORNER ?-netlist FILE? ?-out DIR? ?-slews NS...? ?-loads PF...? ?-settle NS? ?-constraint-slews NS...?"
 }
 
 proc char::options {argv} {
@@ -51,7 +52,7 @@ proc char::options {argv} {
         corner [corner $corner_name] \
         netlist [file join $root build extracted $cell.spice] \
         out [file join $root build char $corner_name $cell] \
-        slews $slews loads $loads settle {}]
+        slews $slews loads $loads settle {} constraint_slews $::char::constraint_slews]
     foreach {key value} [lrange $argv 2 end] {
         switch -- $key {
             -netlist {dict set options netlist [file normalize $value]}
@@ -59,15 +60,16 @@ proc char::options {argv} {
             -slews {dict set options slews $value}
             -loads {dict set options loads $value}
             -settle {dict set options settle $value}
+            -constraint-slews {dict set options constraint_slews $value}
             default {usage}
         }
     }
-    foreach key {slews loads} {
+    foreach key {slews loads constraint_slews} {
         if {[llength [dict get $options $key]] == 0} {
             fail "$key must hold at least one value"
         }
     }
-    foreach key {slews loads settle} {
+    foreach key {slews loads settle constraint_slews} {
         foreach value [dict get $options $key] {
             if {![is_number $value] || $value <= 0} {
                 fail "$key must hold positive numbers, not \"$value\""
@@ -684,7 +686,8 @@ proc char::tables {options info inputs outputs arcs leakage points disables off 
         pins $pins arcs $result_arcs \
         leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
         input_slews $input_slews \
-        three_state [three_state $info] output_pins [off_capacitance $off $vdd]]
+        three_state [three_state $info] output_pins [off_capacitance $off $vdd] \
+        sequential {}]
 }
 
 # enable tables at the driven level's side state, disable delays repeated over the loads
@@ -798,14 +801,20 @@ proc char::main {argv} {
         }
     }
     set area [lef_area [dict get $info lef] $cell]
-    set arcs [arcs $info $inputs]
-
     set out [dict get $options out]
     file delete -force $out
-    write_file [file join $out char.sp] [deck $options $info $ports $inputs $outputs $arcs]
-    set log [read_file [run_ngspice $out char.sp]]
-    lassign [parse $log $options $inputs $arcs] leakage points disables off
-    set result [tables $options $info $inputs $outputs $arcs $leakage $points $disables $off $area]
+
+    if {[dict size [flip_flop $info]] > 0} {
+        write_file [file join $out char.sp] [sequential_deck $options $info $ports $inputs]
+        set log [read_file [run_ngspice $out char.sp]]
+        set result [sequential_tables $options $info $inputs [sequential_parse $log $options] $area]
+    } else {
+        set arcs [arcs $info $inputs]
+        write_file [file join $out char.sp] [deck $options $info $ports $inputs $outputs $arcs]
+        set log [read_file [run_ngspice $out char.sp]]
+        lassign [parse $log $options $inputs $arcs] leakage points disables off
+        set result [tables $options $info $inputs $outputs $arcs $leakage $points $disables $off $area]
+    }
     write_result [file join $out result.tcl] $result
     puts "characterise: $cell at [dict get $options corner name] done"
 }

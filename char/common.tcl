@@ -298,7 +298,7 @@ proc char::read_result {path} {
         }
         dict set result {*}$line
     }
-    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage three_state output_pins} {
+    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage three_state output_pins sequential} {
         if {![dict exists $result $key]} {
             fail "$path has no $key"
         }
@@ -331,10 +331,10 @@ proc char::read_result {path} {
     set rows [llength [dict get $result slews]]
     set columns [llength [dict get $result loads]]
     dict for {key arc} [dict get $result arcs] {
-        if {![dict exists $arc type] || [dict get $arc type] ni {combinational three_state_enable three_state_disable}} {
+        if {![dict exists $arc type] || [dict get $arc type] ni {combinational three_state_enable three_state_disable rising_edge}} {
             fail "$path: arc $key has no known type"
         }
-        if {![dict exists $arc sense] || [dict get $arc sense] ni {positive_unate negative_unate}} {
+        if {![dict exists $arc sense] || [dict get $arc sense] ni {positive_unate negative_unate non_unate}} {
             fail "$path: arc $key has no known sense"
         }
         set tables {cell_rise cell_fall rise_transition fall_transition rise_power fall_power}
@@ -361,5 +361,65 @@ proc char::read_result {path} {
             }
         }
     }
+    check_sequential $path [dict get $result sequential] [dict get $result inputs] [llength [dict get $result slews]]
     return $result
+}
+
+# a flip-flop's constraint tables and pin energies, each complete and numeric
+proc char::check_sequential {path sequential inputs slew_count} {
+    if {[dict size $sequential] == 0} {
+        return
+    }
+    foreach key {clocked_on next_state constraint_slews constraints pin_power} {
+        if {![dict exists $sequential $key]} {
+            fail "$path: the flip-flop has no $key"
+        }
+    }
+    set count [llength [dict get $sequential constraint_slews]]
+    foreach kind {setup hold pulse} {
+        foreach table {rise_constraint fall_constraint} {
+            if {![dict exists $sequential constraints $kind $table]} {
+                fail "$path: the flip-flop has no $kind $table"
+            }
+            # a pulse width is one row over the CLK slew
+            set rows [dict get $sequential constraints $kind $table]
+            set wanted $count
+            if {$kind eq "pulse"} {
+                set rows [list $rows]
+                set wanted 1
+            }
+            if {[llength $rows] != $wanted} {
+                fail "$path: $kind $table has [llength $rows] rows, not $wanted"
+            }
+            foreach row $rows {
+                if {[llength $row] != $count} {
+                    fail "$path: $kind $table has a row of [llength $row], not $count"
+                }
+                foreach value $row {
+                    if {![is_number $value]} {
+                        fail "$path: $kind $table holds \"$value\", not a number"
+                    }
+                }
+            }
+        }
+    }
+    foreach pin [list [dict get $sequential clocked_on] [dict get $sequential next_state]] {
+        if {$pin ni $inputs} {
+            fail "$path: flip-flop pin $pin is not an input"
+        }
+        foreach table {rise_power fall_power} {
+            if {![dict exists $sequential pin_power $pin $table]} {
+                fail "$path: pin $pin has no $table"
+            }
+            set values [dict get $sequential pin_power $pin $table]
+            if {[llength $values] != $slew_count} {
+                fail "$path: $table of pin $pin has [llength $values] values, not $slew_count"
+            }
+            foreach value $values {
+                if {![is_number $value]} {
+                    fail "$path: $table of pin $pin holds \"$value\", not a number"
+                }
+            }
+        }
+    }
 }

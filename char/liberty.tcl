@@ -22,7 +22,15 @@ proc char::table_lines {indent name template slews loads rows} {
     return $lines
 }
 
-proc char::header {name corner slews loads} {
+proc char::vector_lines {indent name template index values} {
+    set pad [string repeat " " $indent]
+    list "$pad$name (\"$template\") \{" \
+        "$pad    index_1 ([quoted_list $index]);" \
+        "$pad    values ([quoted_list $values]);" \
+        "$pad\}"
+}
+
+proc char::header {name corner slews loads constraint_slews} {
     set vdd [dict get $corner vdd]
     set lines {}
     lappend lines "library (\"$name\") \{"
@@ -75,6 +83,23 @@ proc char::header {name corner slews loads} {
     lappend lines "        index_2 ([quoted_list $loads]);"
     lappend lines "    \}"
 
+    if {[llength $constraint_slews] > 0} {
+        lappend lines "    power_lut_template (\"energy_input_template\") \{"
+        lappend lines "        variable_1 : \"input_transition_time\";"
+        lappend lines "        index_1 ([quoted_list $slews]);"
+        lappend lines "    \}"
+        lappend lines "    lu_table_template (\"constraint_template\") \{"
+        lappend lines "        variable_1 : \"related_pin_transition\";"
+        lappend lines "        variable_2 : \"constrained_pin_transition\";"
+        lappend lines "        index_1 ([quoted_list $constraint_slews]);"
+        lappend lines "        index_2 ([quoted_list $constraint_slews]);"
+        lappend lines "    \}"
+        lappend lines "    lu_table_template (\"pulse_template\") \{"
+        lappend lines "        variable_1 : \"related_pin_transition\";"
+        lappend lines "        index_1 ([quoted_list $constraint_slews]);"
+        lappend lines "    \}"
+    }
+
     # a straight ramp from rail to rail, whose 20% to 80% time is the slew index
     lappend lines "    lu_table_template (\"driver_waveform_template\") \{"
     lappend lines "        variable_1 : \"input_net_transition\";"
@@ -106,6 +131,13 @@ proc char::cell_lines {result} {
         lappend lines "            value : $value;"
         lappend lines "        \}"
     }
+    set sequential [dict get $result sequential]
+    if {[dict size $sequential] > 0} {
+        lappend lines "        ff (\"IQ\", \"IQN\") \{"
+        lappend lines "            clocked_on : \"[dict get $sequential clocked_on]\";"
+        lappend lines "            next_state : \"[dict get $sequential next_state]\";"
+        lappend lines "        \}"
+    }
     lappend lines "        driver_waveform_rise : \"ramp\";"
     lappend lines "        driver_waveform_fall : \"ramp\";"
     foreach {pin type bias} {VGND primary_ground VNB VNB pwell {} VPB nwell {} VPWR primary_power VPB} {
@@ -128,6 +160,9 @@ proc char::cell_lines {result} {
         lappend lines "            max_transition : [lindex $slews end];"
         lappend lines "            related_power_pin : \"VPWR\";"
         lappend lines "            related_ground_pin : \"VGND\";"
+        if {[dict size $sequential] > 0} {
+            lappend lines {*}[sequential_pin_lines $sequential $pin $slews]
+        }
         lappend lines "        \}"
     }
     dict for {output function} [dict get $result outputs] {
@@ -179,6 +214,42 @@ proc char::cell_lines {result} {
     return $lines
 }
 
+# clock and data pins of a flip-flop: their own energy, pulse width, setup and hold
+proc char::sequential_pin_lines {sequential pin slews} {
+    set clock [dict get $sequential clocked_on]
+    set index [dict get $sequential constraint_slews]
+    set constraints [dict get $sequential constraints]
+    set lines {}
+    if {$pin eq $clock} {
+        lappend lines "            clock : \"true\";"
+    }
+    lappend lines "            internal_power () \{"
+    foreach table {rise_power fall_power} {
+        lappend lines {*}[vector_lines 16 $table energy_input_template $slews [dict get $sequential pin_power $pin $table]]
+    }
+    lappend lines "            \}"
+    if {$pin eq $clock} {
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : \"$clock\";"
+        lappend lines "                timing_type : \"min_pulse_width\";"
+        foreach table {rise_constraint fall_constraint} {
+            lappend lines {*}[vector_lines 16 $table pulse_template $index [dict get $constraints pulse $table]]
+        }
+        lappend lines "            \}"
+        return $lines
+    }
+    foreach kind {setup hold} {
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : \"$clock\";"
+        lappend lines "                timing_type : \"${kind}_rising\";"
+        foreach table {rise_constraint fall_constraint} {
+            lappend lines {*}[table_lines 16 $table constraint_template $index $index [dict get $constraints $kind $table]]
+        }
+        lappend lines "            \}"
+    }
+    return $lines
+}
+
 proc char::main {argv} {
     variable library_prefix
     if {[llength $argv] < 3} {
@@ -202,7 +273,18 @@ proc char::main {argv} {
     set lines [list \
         "/* $name: generated by char/liberty.tcl from the results of char/characterise.tcl." \
         "   Do not edit; run make lib. */"]
-    lappend lines {*}[header $name $first [dict get $first slews] [dict get $first loads]]
+    set constraint_slews {}
+    foreach result $results {
+        set sequential [dict get $result sequential]
+        if {[dict size $sequential] == 0} {
+            continue
+        }
+        if {[llength $constraint_slews] > 0 && [dict get $sequential constraint_slews] ne $constraint_slews} {
+            fail "the flip-flops of corner $corner_name have unequal constraint grids"
+        }
+        set constraint_slews [dict get $sequential constraint_slews]
+    }
+    lappend lines {*}[header $name $first [dict get $first slews] [dict get $first loads] $constraint_slews]
     foreach result [lsort -command {apply {{a b} {string compare [dict get $a cell] [dict get $b cell]}}} $results] {
         lappend lines {*}[cell_lines $result]
     }

@@ -9,6 +9,10 @@ namespace eval char {
     variable report_points {{0.04 0.008} {0.15 0.032}}
     variable energy_point {0.04 0.008}
     variable report_corners {tt_025C_1v80 ss_100C_1v60}
+
+    # flip-flops: constraint points as {CLK slew, D slew} in ns, pulse widths at one CLK slew
+    variable constraint_points {{0.01 0.01} {0.5 0.5}}
+    variable pulse_slew 0.01
 }
 
 proc char::kit_liberty {corner} {
@@ -131,8 +135,69 @@ proc char::comparison {ours kit kit_group names} {
         lappend lines [row "rise plus fall energy, $kind$related to $pin at $slew ns, [expr {$load * 1e3}] fF (fJ)" \
             {*}$energy $reference 2]
     }
+    if {[dict size [dict get $ours sequential]] > 0} {
+        lappend lines {*}[sequential_rows $ours $kit $kit_group $names]
+    }
     lappend lines [row "mean leakage (nW)" [dict get $ours mean_leakage] [dict get $kit mean_leakage] \
         [libread::attribute [lindex $kit_group 3] cell_leakage_power] 4]
+    return $lines
+}
+
+# one entry of a result's constraint table, in ps
+proc char::constraint_value {result kind table clock_slew data_slew} {
+    set sequential [dict get $result sequential]
+    if {[dict size $sequential] == 0} {
+        fail "[dict get $result cell] at [dict get $result corner] is no flip-flop"
+    }
+    set slews [dict get $sequential constraint_slews]
+    set row [grid_index $slews $clock_slew "CLK slew"]
+    set values [dict get $sequential constraints $kind $table]
+    if {$kind eq "pulse"} {
+        return [expr {[lindex $values $row] * 1e3}]
+    }
+    expr {[lindex $values $row [grid_index $slews $data_slew "D slew"]] * 1e3}
+}
+
+# setup, hold, pulse width and the energy of clock edges
+proc char::sequential_rows {ours kit kit_group names} {
+    variable constraint_points
+    variable pulse_slew
+    variable energy_point
+    set clock [dict get $ours sequential clocked_on]
+    set data [dict get $ours sequential next_state]
+    set lines {}
+    foreach kind {setup hold} {
+        foreach point $constraint_points {
+            lassign $point clock_slew data_slew
+            foreach table {rise_constraint fall_constraint} edge {rising falling} {
+                set reference [kit_table $kit_group [kit_name $names $data] [kit_name $names $clock] ${kind}_rising $table $clock_slew $data_slew]
+                lappend lines [row "$kind, $edge $data, $clock slew $clock_slew ns, $data slew $data_slew ns (ps)" \
+                    [constraint_value $ours $kind $table $clock_slew $data_slew] \
+                    [constraint_value $kit $kind $table $clock_slew $data_slew] [expr {$reference * 1e3}] 1]
+            }
+        }
+    }
+    foreach table {rise_constraint fall_constraint} level {high low} {
+        lappend lines [row "least $clock pulse $level, slew $pulse_slew ns (ps)" \
+            [constraint_value $ours pulse $table $pulse_slew 0] [constraint_value $kit pulse $table $pulse_slew 0] "" 1]
+    }
+
+    # a clock cycle with Q still, and the edge that switches Q, which adds its arc's energy
+    lassign $energy_point slew load
+    set cycle {}
+    set switching {}
+    foreach result [list $ours $kit] {
+        set slews [dict get $result slews]
+        set index [grid_index $slews $slew "slew"]
+        set rise [lindex [dict get $result sequential pin_power $clock rise_power] $index]
+        set fall [lindex [dict get $result sequential pin_power $clock fall_power] $index]
+        lappend cycle [expr {($rise + $fall) * 1e3}]
+        set arc $clock:[lindex [dict keys [dict get $result outputs]] 0]
+        set switch [expr {([result_table $result $arc rise_power $slew $load] + [result_table $result $arc fall_power $slew $load]) / 2}]
+        lappend switching [expr {($rise + $switch) * 1e3}]
+    }
+    lappend lines [row "$clock rise plus fall with Q still, at $slew ns (fJ)" {*}$cycle "" 2]
+    lappend lines [row "$clock rise that switches Q, mean of both Q edges, at $slew ns, [expr {$load * 1e3}] fF (fJ)" {*}$switching "" 2]
     return $lines
 }
 

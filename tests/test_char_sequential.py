@@ -1,0 +1,205 @@
+import os
+import pathlib
+import re
+import subprocess
+
+import pytest
+
+from test_char import BUILD, CASES, ROOT, result, tcl
+
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def broken_flop(path):
+    """A deliberate test bug: the kit flip-flop with its Q pull-down removed and D slowed by 2 ns."""
+    source = EXTRACTED / f"{KIT_FLOP}.spice"
+    if not source.exists():
+        pytest.fail(f"{source} is missing: run make lib first")
+    lines = ["* deliberate test bug: Q can rise but never fall, and D reaches the flip-flop 2 ns late"]
+    removed = 0
+    for line in source.read_text().splitlines():
+        if line.startswith(".subckt"):
+            line = line.replace(KIT_FLOP, "broken_dff")
+            lines += [line, "r_slow D d_slow 1meg", "c_slow d_slow VGND 2f"]
+            continue
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            if fields[1] == "Q" and "nfet" in line:
+                removed += 1
+                continue
+            if fields[2] == "D":
+                fields[2] = "d_slow"
+                line = " ".join(fields)
+        lines.append(line)
+    assert removed == 1
+    path.write_text("\n".join(lines) + "\n")
+
+
+def characterise_parts(netlist, out, cell="broken_dff", state="Q positive a_1059_315 negative"):
+    return tcl(f"""
+dict set char::cells {cell} {{outputs {{Q IQ}} flip_flop {{clocked_on CLK next_state D state {{{state}}}}}}}
+set options [char::options {{{cell} tt_025C_1v80 -netlist {netlist} -out {out} -slews 0.01 -loads 0.0005 -constraint-slews 0.01}}]
+set info [char::cell_info {cell}]
+set ports [char::subckt_ports {netlist} {cell}]
+char::write_file {out}/char.sp [char::sequential_deck $options $info $ports {{CLK D}}]
+set log [char::read_file [char::run_ngspice {out} char.sp]]
+char::sequential_parse $log $options
+""")
+
+
+# one ngspice process shows both failures: the Q that never falls, the setup and hold past their brackets
+def test_broken_flop_stops(tmp_path):
+    netlist = tmp_path / "broken_dff.spice"
+    broken_flop(netlist)
+    run = characterise_parts(netlist, tmp_path / "out")
+    assert run.returncode == 1
+    assert "D never reaches Q at CLK slew 0.01 ns with Q stored at 1" in run.stderr
+    assert "setup with Q stored at 0, CLK slew 0.01 ns, D slew 0.01 ns: the bisection did not settle" in run.stderr
+    assert "hold with Q stored at 0, CLK slew 0.01 ns, D slew 0.01 ns: the bisection did not settle" in run.stderr
+    starts = len(re.findall(r"^Note: Compatibility modes selected", (tmp_path / "out" / "ngspice.log").read_text(), re.M))
+    assert starts == 1
+
+
+def test_state_node_missing(tmp_path):
+    run = characterise_parts(EXTRACTED / f"{KIT_FLOP}.spice", tmp_path / "out", cell=KIT_FLOP, state="Q positive a_0_0 negative")
+    assert run.returncode == 1
+    assert "has no state node a_0_0" in run.stderr
+
+
+LOG = CASES / "sequential_log.txt"
+OPTIONS = "[char::options {sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 -slews 0.01 -loads 0.0005 -constraint-slews 0.01}]"
+
+
+def parse(text, tmp_path):
+    path = tmp_path / "log.txt"
+    path.write_text(text)
+    return tcl(f"char::sequential_parse [char::read_file {path}] {OPTIONS}")
+
+
+def test_parse_case_log(tmp_path):
+    run = parse(LOG.read_text(), tmp_path)
+    assert run.returncode == 0, run.stderr
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: text.replace("\ndone\n", "\n"), "stopped before the end"),
+    (lambda text: re.sub(r"^(setup 1 0 0 lo=\S+) hi=\S+", r"\1 hi=garbled", text, flags=re.M), "setup with Q stored at 1, CLK slew 0.01 ns, D slew 0.01 ns: no number"),
+    (lambda text: re.sub(r"^(hold 0 0 0 .*) failed=1$", r"\1 failed=0", text, flags=re.M), "did not settle"),
+    (lambda text: re.sub(r"^pulse low 1 .*\n", "", text, flags=re.M), "4 pulse figures wanted, 1 of them missing"),
+    (lambda text: re.sub(r"^(leak 101 power=\S+) q=\S+", r"\1 q=0.9", text, flags=re.M), "Q did not keep its stored level"),
+    (lambda text: re.sub(r"^(clock 0 \S+ \S+ in1=\S+) d1=\S+", r"\1", text, flags=re.M), "no number for d1"),
+])
+def test_parse_refuses(tmp_path, damage, message):
+    run = parse(damage(LOG.read_text()), tmp_path)
+    assert run.returncode == 1
+    assert message in run.stderr
+
+
+# the longer pulse of the two stored levels, given in both orders
+@pytest.mark.parametrize("values", [[1.2e-10, 1.3e-10], [1.3e-10, 1.2e-10]])
+def test_greatest_pulse(values):
+    run = tcl(f"puts [char::greatest {{{' '.join(map(str, values))}}}]")
+    assert run.returncode == 0, run.stderr
+    assert float(run.stdout) == 1.3e-10
+
+
+def test_greatest_of_nothing():
+    run = tcl("char::greatest {}")
+    assert run.returncode == 1
+
+
+# Second method for setup and hold: a plain deck with its own preset (a first clock pulse) and
+# ngspice's own trig and targ, scanned in 10 ps steps around the table's value at CLK slew 0.01 ns
+# and D slew 0.5 ns, where the two D edges differ by 100 ps or more.
+HAND = CASES / "setup_by_hand.sp"
+CLOCK_EDGE = 1.5e-9
+DATA_RAMP = 0.5e-9 / 0.6
+STEP = 10e-12
+TOLERANCE = 20e-12
+
+
+def constraint(cell, kind, table):
+    """Table value (s) at CLK slew 0.01 ns, D slew 0.5 ns."""
+    run = tcl(f"puts [lindex [dict get [char::read_result {result(cell, 'tt_025C_1v80')}] sequential constraints {kind} {table}] 0 1]")
+    assert run.returncode == 0, run.stderr
+    return float(run.stdout) * 1e-9
+
+
+def hand_runs(tmp_path, cell, kind, rising, offsets):
+    """Clock-to-Q and Q's end level for each offset, and for a long one as the reference."""
+    # D's levels: stored by the first pulse, at the timed edge, after it
+    if kind == "setup":
+        levels = (0, 0, 1) if rising else (1, 1, 0)
+        reference = 0.9e-9
+    else:
+        levels = (1, 0, 1) if rising else (0, 1, 0)
+        reference = 1.0e-9
+    start, held, after = (level * 1.8 for level in levels)
+    sign = -1 if kind == "setup" else 1
+    runs = []
+    for name, offset in [("reference", reference)] + [(f"at{index}", value) for index, value in enumerate(offsets)]:
+        move = CLOCK_EDGE + sign * offset
+        prepare = f"0.45e-9 {start} 0.46667e-9 {held}" if kind == "hold" else ""
+        runs += [
+            f"alter @vd[pwl] = [ 0 {start} {prepare} {move - DATA_RAMP / 2} {held} {move + DATA_RAMP / 2} {after} ]",
+            "tran 1e-12 3.5e-9",
+            "meas tran ctq trig v(clk) val=0.9 rise=2 targ v(q) val=0.9 cross=1 td=1.45e-9",
+            "meas tran qend find v(q) at=3.4e-9",
+            f'echo "{name} ctq=$&ctq qend=$&qend"',
+            "destroy all",
+        ]
+    deck = HAND.read_text().format(
+        models=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
+        process="tt", temp=25, vdd=1.8, cell=cell, netlist=EXTRACTED / f"{cell}.spice", runs="\n".join(runs))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "hand.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    captured = levels[2] if kind == "setup" else levels[1]
+    found = []
+    for name in ["reference"] + [f"at{index}" for index in range(len(offsets))]:
+        line = re.search(rf"^{name} ctq=(\S*) qend=(\S*)$", log, re.M)
+        assert line, f"no {name} run in the log"
+        try:
+            found.append((float(line[1]), abs(float(line[2]) - 1.8 * captured) < 0.18))
+        except ValueError:
+            found.append((None, False))
+    return found
+
+
+def least_passing(offsets, found):
+    """The least offset at which clock-to-Q grows by at most 10%; every longer one must pass too."""
+    (reference, settled), *runs = found
+    assert reference is not None and settled, "the reference run failed"
+    passing = [ctq is not None and ctq <= 1.1 * reference and ok for ctq, ok in runs]
+    assert True in passing and False in passing, "the scan does not bracket the constraint"
+    first = passing.index(True)
+    assert all(passing[first:]), "the scan is not monotonic"
+    return offsets[first]
+
+
+@pytest.mark.parametrize("cell", ["tdc_dff_1", KIT_FLOP])
+@pytest.mark.parametrize("kind, table", [("setup", "rise_constraint"), ("setup", "fall_constraint"),
+                                         ("hold", "rise_constraint"), ("hold", "fall_constraint")])
+def test_constraint_by_hand(tmp_path, cell, kind, table):
+    value = constraint(cell, kind, table)
+    offsets = [value + (index - 4) * STEP for index in range(9)]
+    found = hand_runs(tmp_path, cell, kind, table == "rise_constraint", offsets)
+    assert least_passing(offsets, found) == pytest.approx(value, abs=TOLERANCE)
+
+
+# the scan's pick, on made-up runs
+def test_least_passing_picks_first_pass():
+    found = [(100e-12, True), (None, False), (108e-12, True), (105e-12, True)]
+    assert least_passing([1, 2, 3], found) == 2
+
+
+@pytest.mark.parametrize("found", [
+    [(100e-12, True), (100e-12, True), (100e-12, True)],
+    [(100e-12, True), (200e-12, True), (200e-12, False)],
+    [(100e-12, True), (100e-12, True), (200e-12, True)],
+    [(None, False), (100e-12, True), (100e-12, True)],
+])
+def test_least_passing_refuses(found):
+    with pytest.raises(AssertionError):
+        least_passing([1, 2], found)
