@@ -1,6 +1,7 @@
 CELLS := dco_inv_1 dco_ring5 dco_tinv_1 dco_nand2b_1
 LIB_CELLS := dco_inv_1 dco_tinv_1 dco_nand2b_1
 KIT_CELLS := sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__einvp_1 sky130_fd_sc_hd__nand2b_1
+DIVIDER_KIT_CELLS := sky130_fd_sc_hd__dfxtp_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -17,13 +18,14 @@ CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl
 LIBS := $(foreach corner,$(CORNERS),build/lib/thorn_tick__$(corner).lib)
 VERILOG := $(foreach cell,$(LIB_CELLS),build/verilog/$(cell).v)
 SWEEPS := $(foreach corner,$(CORNERS),build/trim_sweep/$(corner)/sweep.txt)
+DIVIDERS := $(foreach corner,$(CORNERS),build/divider/$(corner)/divider.txt)
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep reports test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider reports test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views lib sweep reports
+all: views lib sweep divider reports
 
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/xschem/$(cell).spice)
 
@@ -47,6 +49,13 @@ sweep: build/xschem/dco_core.spice
 build/trim_sweep/%/sweep.txt: build/xschem/dco_core.spice benches/trim_sweep.sp benches/trim_sweep.tcl char/common.tcl signoff/cells.limits.toml
 	$(TCLSH) benches/trim_sweep.tcl run $*
 
+# first divide-by-2 at 1.2 times the code-15 frequency: one ngspice process a corner
+divider: build/extracted/done
+	@$(call timed,divider,$(MAKE) --no-print-directory -j$(JOBS) $(DIVIDERS))
+
+build/divider/%/divider.txt: build/extracted/done build/trim_sweep/%/sweep.txt benches/divider.sp benches/divider.tcl char/common.tcl signoff/cells.limits.toml
+	$(TCLSH) benches/divider.tcl run $*
+
 # Liberty and Verilog: extraction, then one characteriser process a cell and corner
 lib: views
 	@$(call timed,characterisation,$(MAKE) --no-print-directory -j$(JOBS) lib-files)
@@ -54,7 +63,7 @@ lib: views
 lib-files: $(LIBS) $(VERILOG) $(RESULTS)
 
 build/extracted/done: $(foreach cell,$(LIB_CELLS),cells/$(cell)/$(cell).mag build/xschem/$(cell).spice) signoff/cells.toml
-	signoff extract signoff/cells.toml --out build/extracted/log $(LIB_CELLS) $(KIT_CELLS)
+	signoff extract signoff/cells.toml --out build/extracted/log $(LIB_CELLS) $(KIT_CELLS) $(DIVIDER_KIT_CELLS)
 	touch $@
 
 build/char/%/result.tcl: build/extracted/done $(CHAR_SOURCES) signoff/cells.limits.toml
@@ -88,7 +97,7 @@ refresh: views lib reports
 
 test: unit signoff
 
-unit: views lib sweep
+unit: views lib sweep divider
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
 signoff: views lib

@@ -1,0 +1,391 @@
+#!/usr/bin/env tclsh
+# Divide-by-2 behind the DCO output buffer at 1.2 times the code-15 frequency, one ngspice process a corner.
+
+source [file join [file dirname [info script]] .. char common.tcl]
+
+namespace eval divider {
+    variable deck [file join $char::root benches divider.sp]
+    variable extracted [file join $char::root build extracted]
+    variable default_flop tdc_dff_1
+    variable buffer dco_inv_1
+    variable next_stage sky130_fd_sc_hd__dfxtp_1
+    variable flop_ports {CLK D VGND VNB VPB VPWR Q}
+
+    # Design review of the clock monitor cell plan, finding 9
+    variable factor 1.2
+
+    # The source's edges are linear ramps with a 20-80% time of 16% of the clock period, 81 ps
+    # at tt and 124 ps at ss. That is over twice the ring's last node at code 15 on the schematic
+    # at tt (35 ps rising, 21 ps falling), so the buffer and the flip-flop see slower clock edges
+    # than the DCO gives them.
+    variable edge_share 0.16
+
+    variable settle 8
+    variable cycles 64
+
+    # share of vdd within which the output must reach each rail, as in the specification's dco_oscillates
+    variable rail_share 0.1
+
+    # largest error of the output frequency against half the clock, in percent
+    variable period_pct 1.0
+}
+
+proc divider::usage {} {
+    char::fail "usage: tclsh benches/divider.tcl run CORNER ?FLOPCELL? | report LOG CORNER ?FLOPCELL?"
+}
+
+# code-15 frequency of the corner's trim sweep report, in GHz
+proc divider::code15_ghz {path corner_name} {
+    set text [char::read_file $path "no trim sweep report $path: run make sweep first"]
+    set lines [split [string trim $text] \n]
+    if {[lindex $lines 0] ne "corner $corner_name"} {
+        char::fail "$path is not the trim sweep of $corner_name"
+    }
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "code" || [lindex $words 1] ne "15"} {
+            continue
+        }
+        if {[llength $words] < 4 || [lindex $words 2] ne "freq_ghz" || ![char::is_number [lindex $words 3]]} {
+            char::fail "$path: unparsed line: $line"
+        }
+        if {$found ne ""} {
+            char::fail "$path gives code 15 twice"
+        }
+        set found [lindex $words 3]
+    }
+    if {$found eq ""} {
+        char::fail "$path has no code 15"
+    }
+    if {$found <= 0} {
+        char::fail "$path gives code 15 a frequency of $found GHz"
+    }
+    return $found
+}
+
+# The net that drives Q through an inverter, preset high with Q low. It is the node the
+# output stage hangs on, and presetting Q alone leaves the latch behind it to the operating point.
+proc divider::q_driver {path cell} {
+    set text [char::read_file $path "no netlist $path: run signoff extract first"]
+    regsub -all {\n\+} $text { } text
+    set inside 0
+    set up {}
+    set down {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt]} {
+            set inside [expr {[lindex $words 1] eq $cell}]
+            continue
+        }
+        if {!$inside || ![string match -nocase x* [lindex $words 0]] || [llength $words] < 6} {
+            continue
+        }
+        lassign $words - drain gate source - model
+        set ends [lsort [list $drain $source]]
+        if {[string match *pfet* $model] && $ends eq [lsort {Q VPWR}]} {
+            lappend up $gate
+        } elseif {[string match *nfet* $model] && $ends eq [lsort {Q VGND}]} {
+            lappend down $gate
+        }
+    }
+    set up [lsort -unique $up]
+    set down [lsort -unique $down]
+    if {[llength $up] != 1 || $up ne $down || $up in [char::subckt_ports $path $cell]} {
+        char::fail "$path: Q of $cell is not driven by one inverter, so the bench cannot preset its state"
+    }
+    return $up
+}
+
+# run folder with the deck, the netlists and the corner's setup
+proc divider::run {corner flop out} {
+    variable deck
+    variable extracted
+    variable buffer
+    variable next_stage
+    variable flop_ports
+    variable factor
+    variable edge_share
+    variable settle
+    variable cycles
+
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set code15 [code15_ghz [file join $char::root build trim_sweep $name sweep.txt] $name]
+    set freq [expr {$factor * $code15 * 1e9}]
+    set model [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+
+    set cells {}
+    foreach cell [list $buffer $flop $next_stage] {
+        if {$cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    set netlists {}
+    foreach cell $cells {
+        set path [file join $extracted $cell.spice]
+        append netlists [char::read_file $path "no netlist $path: run signoff extract first"] \n
+    }
+    if {[char::subckt_ports [file join $extracted $buffer.spice] $buffer] ne {A VGND VNB VPB VPWR Y}} {
+        char::fail "$buffer does not have the ports A VGND VNB VPB VPWR Y"
+    }
+    if {[char::subckt_ports [file join $extracted $next_stage.spice] $next_stage] ne $flop_ports} {
+        char::fail "$next_stage does not have the ports $flop_ports"
+    }
+
+    # flip-flop under test, its pins joined by name
+    set ports [char::subckt_ports [file join $extracted $flop.spice] $flop]
+    if {[lsort $ports] ne [lsort $flop_ports]} {
+        char::fail "$flop has the ports $ports, not $flop_ports"
+    }
+    set wrapper [list ".subckt flop [join $flop_ports]" "x0 [join $ports] $flop" ".ends flop"]
+
+    # both flip-flops start with Q low: the one under test then rises at the first CLK edge
+    set ic [list v(q)=0 v(next_q)=0]
+    foreach {instance cell} [list xdut.x0 $flop xnext $next_stage] {
+        lappend ic "v($instance.[q_driver [file join $extracted $cell.spice] $cell])=$vdd"
+    }
+
+    file delete -force $out
+    file mkdir $out
+    char::write_file [file join $out setup.sp] [join [list \
+        "* corner $name, flip-flop $flop, written by benches/divider.tcl" \
+        ".lib \"$model\" [dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=$vdd" \
+        ".param freq=[format %.6e $freq]" \
+        ".param edge=[format %.4e [expr {$edge_share / 0.6 / $freq}]]" \
+        ".param settle=$settle" \
+        ".param cycles=$cycles" \
+        ".include cells.spice" \
+        {*}$wrapper \
+        ".ic [join $ic]" ""] \n]
+    char::write_file [file join $out cells.spice] $netlists
+    char::write_file [file join $out divider.sp] [char::read_file $deck]
+    char::run_ngspice $out divider.sp
+}
+
+# figures of one run; any line of ours that does not read stops the report
+proc divider::parse {log} {
+    set text [char::read_file $log "no run output $log"]
+    set folder [file dirname $log]
+    set result [dict create done 0]
+
+    foreach line [split $text \n] {
+        if {[string match "*IC on non-existent node*" $line]} {
+            char::fail "$log: a preset names no node: $line"
+        }
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            clock {
+                expect_numbers $log $line $words {freq_ghz}
+                dict set result freq_ghz [lindex $words 2]
+            }
+            window {
+                expect_numbers $log $line $words {start_s end_s cycles}
+                lassign $words - - start - end - cycles
+                if {$end <= $start} {
+                    char::fail "$log: the window ends before it starts: $line"
+                }
+                dict set result window [list $start $end $cycles]
+            }
+            edges {
+                expect_numbers $log $line $words {ring_rise_ps ring_fall_ps clk_rise_ps clk_fall_ps}
+                dict set result edges [lrange $words 1 end]
+            }
+            wave {
+                if {[llength $words] != 2} {
+                    char::fail "$log: unparsed line: $line"
+                }
+                dict set result wave [file join $folder [lindex $words 1]]
+            }
+            done {
+                dict set result done 1
+            }
+        }
+    }
+
+    if {![dict get $result done]} {
+        char::fail "$log: the run did not finish"
+    }
+    foreach {key what} {freq_ghz "clock frequency" window window edges "edge measure" wave waveform} {
+        if {![dict exists $result $key]} {
+            char::fail "$log: no $what"
+        }
+    }
+    if {[dict get $result freq_ghz] <= 0} {
+        char::fail "$log: a clock of [dict get $result freq_ghz] GHz"
+    }
+    return $result
+}
+
+# a line of name-value pairs after its key, every value a number
+proc divider::expect_numbers {log line words names} {
+    if {[llength $words] != 1 + 2 * [llength $names]} {
+        char::fail "$log: a measure is missing in: $line"
+    }
+    foreach name $names {found value} [lrange $words 1 end] {
+        if {$found ne $name} {
+            char::fail "$log: unparsed line: $line"
+        }
+        if {![char::is_number $value]} {
+            char::fail "$log: $name is not a number in: $line"
+        }
+    }
+}
+
+# wrdata's columns of time, CLK and Q
+proc divider::read_wave {path} {
+    set text [char::read_file $path "no waveform $path"]
+    set lines [split [string trim $text] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[llength $header] != 3 || [lindex $header 1] ne "v(clk)" || [lindex $header 2] ne "v(q)"} {
+        char::fail "$path: unparsed header: [lindex $lines 0]"
+    }
+    set times {}
+    set clk {}
+    set q {}
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 3} {
+            char::fail "$path: unparsed line: $line"
+        }
+        foreach word $words {
+            if {![char::is_number $word]} {
+                char::fail "$path: unparsed line: $line"
+            }
+        }
+        lassign $words time clk_value q_value
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            char::fail "$path: time runs back at $time"
+        }
+        lappend times $time
+        lappend clk $clk_value
+        lappend q $q_value
+    }
+    return [list $times $clk $q]
+}
+
+# rising crossings of a level inside (start, end], at times interpolated between samples
+proc divider::rises {times values level start end} {
+    if {[llength $times] < 2 || [lindex $times end] < $end} {
+        char::fail "the waveform ends before [format %.3f [expr {$end * 1e9}]] ns"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous < $level && $value >= $level} {
+            set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$at > $start && $at <= $end} {
+                lappend found $at
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+proc divider::extremes {times values start end} {
+    set low {}
+    set high {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        if {$low eq "" || $value < $low} {
+            set low $value
+        }
+        if {$high eq "" || $value > $high} {
+            set high $value
+        }
+    }
+    if {$low eq ""} {
+        char::fail "no sample inside the window"
+    }
+    return [list $low $high]
+}
+
+proc divider::swings {low high vdd} {
+    variable rail_share
+    expr {$low <= $rail_share * $vdd && $high >= (1 - $rail_share) * $vdd}
+}
+
+# output frequency from the mean period of its rises, and its error against half the clock in percent
+proc divider::output_frequency {rises clock_ghz} {
+    if {[llength $rises] < 2} {
+        return {}
+    }
+    set period [expr {([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1)}]
+    set freq [expr {1e-9 / $period}]
+    return [list $freq [expr {100.0 * ($freq / ($clock_ghz / 2.0) - 1)}]]
+}
+
+proc divider::report {result corner flop} {
+    variable period_pct
+    set vdd [dict get $corner vdd]
+    set clock_ghz [dict get $result freq_ghz]
+    lassign [dict get $result window] start end cycles
+    lassign [read_wave [dict get $result wave]] times clk q
+
+    set clk_rises [llength [rises $times $clk [expr {$vdd / 2.0}] $start $end]]
+    set q_times [rises $times $q [expr {$vdd / 2.0}] $start $end]
+    set q_rises [llength $q_times]
+    lassign [extremes $times $q $start $end] low high
+    set full [swings $low $high $vdd]
+    set divides [expr {$clk_rises == $cycles && $q_rises * 2 == $cycles && $full}]
+
+    lassign [dict get $result edges] - ring_rise - ring_fall - clk_rise - clk_fall
+    set lines [list "corner [dict get $corner name]" "flop $flop"]
+    lappend lines [format "clock_ghz %.4f" $clock_ghz]
+    lappend lines [format "edges_ps ring_rise %.1f ring_fall %.1f clk_rise %.1f clk_fall %.1f" $ring_rise $ring_fall $clk_rise $clk_fall]
+    lappend lines "rises clk $clk_rises q $q_rises window_cycles [format %.0f $cycles]"
+    lappend lines [format "swing vmin %.3f vmax %.3f full %d" $low $high $full]
+    lappend lines "divides $divides"
+
+    # second method: the mean period of Q over the window
+    set measured [output_frequency $q_times $clock_ghz]
+    if {$measured eq ""} {
+        lappend lines "period q_freq_ghz none ratio_error_pct none within_1pct 0"
+    } else {
+        lassign $measured freq error
+        set within [expr {abs($error) <= $period_pct}]
+        lappend lines [format "period q_freq_ghz %.4f ratio_error_pct %.3f within_1pct %d" $freq $error $within]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc divider::main {argv} {
+    variable default_flop
+    switch -- [lindex $argv 0] {
+        run {
+            if {[llength $argv] ni {2 3}} {
+                usage
+            }
+            set corner [char::corner [lindex $argv 1]]
+            set flop [expr {[llength $argv] == 3 ? [lindex $argv 2] : $default_flop}]
+            set out [file join $char::root build divider [dict get $corner name]]
+            if {$flop ne $default_flop} {
+                set out [file join $char::root build divider $flop [dict get $corner name]]
+            }
+            set log [run $corner $flop $out]
+            set text [report [parse $log] $corner $flop]
+            char::write_file [file join $out divider.txt] $text
+        }
+        report {
+            if {[llength $argv] ni {3 4}} {
+                usage
+            }
+            set corner [char::corner [lindex $argv 2]]
+            set flop [expr {[llength $argv] == 4 ? [lindex $argv 3] : $default_flop}]
+            set text [report [parse [lindex $argv 1]] $corner $flop]
+        }
+        default {
+            usage
+        }
+    }
+    puts -nonewline $text
+}
+
+char::entry divider [info script] $argv divider::main
