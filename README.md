@@ -22,14 +22,15 @@ Liberty. The sizes of the trim inverter and the NAND come from a sweep of all
 
 The cell frame is described in [doc/template.rst](doc/template.rst), the
 cells and the ring in [doc/cells.rst](doc/cells.rst), the trim sweep in
-[doc/trim_sweep.rst](doc/trim_sweep.rst), the characteriser in
+[doc/trim_sweep.rst](doc/trim_sweep.rst), the divide-by-2 bench in
+[doc/divider.rst](doc/divider.rst), the characteriser in
 [doc/characterisation.rst](doc/characterisation.rst), and the review of the
 plan in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
 ```
-make          # every view: Magic and xschem views, make lib, the trim sweep and the kit comparison report
+make          # every view: Magic and xschem views, make lib, the trim sweep, the divider bench and the kit comparison report
 make test     # our own unit tests, then signoff run signoff/cells.toml
 ```
 
@@ -41,6 +42,10 @@ report over the committed ones. The sign-off holds the committed LEF, Liberty
 and Verilog equal to a fresh build.
 `make sweep` runs the trim sweep of the DCO core schematic, one ngspice
 process a corner, and writes build/trim_sweep/CORNER/sweep.txt.
+`make divider` clocks the first divide-by-2 (tdc_dff_1 with its feedback
+inverter, behind the DCO's output buffer) at 1.2 times the sweep's code-15
+frequency on the extracted cells, one ngspice process a corner, and writes
+build/divider/CORNER/divider.txt.
 `make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
 from `flow/magic/ring5.tcl`.
 
@@ -63,7 +68,7 @@ These are used where they are installed on the machine, with the kit under
 | xschem 3.4 | schematics and symbols, netlisted in batch |
 | netgen 1.5 | LVS, run by `signoff` |
 | ngspice 45 | the characteriser, the trim sweep, and the ring bench run by `signoff` |
-| tclsh 8.6 | the characteriser, the Liberty and Verilog writers, the report and the trim sweep script |
+| tclsh 8.6 | the characteriser, the Liberty and Verilog writers, the report, and the trim sweep and divider scripts |
 | KLayout 0.30 | the kit's DRC deck, run by `signoff` |
 | Python 3 and pytest | bench scripts and unit tests |
 
