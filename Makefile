@@ -19,14 +19,15 @@ CHAR_SOURCES := char/characterise.tcl char/common.tcl char/cells.tcl char/sequen
 LIBS := $(foreach corner,$(CORNERS),build/lib/thorn_tick__$(corner).lib)
 VERILOG := $(foreach cell,$(LIB_CELLS),build/verilog/$(cell).v)
 SWEEPS := $(foreach corner,$(CORNERS),build/trim_sweep/$(corner)/sweep.txt)
+DIVIDERS := $(foreach corner,$(CORNERS),build/divider/$(corner)/divider.txt)
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep reports test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider reports test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views lib sweep reports
+all: views lib sweep divider reports
 
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/xschem/$(cell).spice)
 
@@ -49,6 +50,13 @@ sweep: build/xschem/dco_core.spice
 
 build/trim_sweep/%/sweep.txt: build/xschem/dco_core.spice benches/trim_sweep.sp benches/trim_sweep.tcl char/common.tcl signoff/cells.limits.toml
 	$(TCLSH) benches/trim_sweep.tcl run $*
+
+# first divide-by-2 at 1.2 times the code-15 frequency: one ngspice process a corner
+divider: build/extracted/done
+	@$(call timed,divider,$(MAKE) --no-print-directory -j$(JOBS) $(DIVIDERS))
+
+build/divider/%/divider.txt: build/extracted/done build/trim_sweep/%/sweep.txt benches/divider.sp benches/divider.tcl char/common.tcl signoff/cells.limits.toml
+	$(TCLSH) benches/divider.tcl run $*
 
 # Liberty and Verilog: extraction, then one characteriser process a cell and corner
 lib: views
@@ -91,7 +99,7 @@ refresh: views lib reports
 
 test: unit signoff
 
-unit: views lib sweep
+unit: views lib sweep divider
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
 signoff: views lib
