@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 520 -230 0 1 {name=l62 lab=D}
 C {devices/lab_pin.sym} 520 -170 0 1 {name=l63 lab=m0}
 C {devices/lab_pin.sym} 520 -200 0 1 {name=l64 lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 800 -200 0 0 {name=M7
-W=0.55
+W=0.47
 L=0.15
 nf=1
 mult=1
