@@ -122,6 +122,70 @@ the output's capacitance ("entry types that are not simulated:
 three_state_disable"). Those two have second methods of their own (see
 below).
 
+Flip-flops
+----------
+
+A cell with a ``flip_flop`` entry in char/cells.tcl (tdc_dff_1, and the kit's
+dfxtp_1 for the comparison) names its clock, its data pin and the nodes that
+hold its state. The deck is written by ``char/sequential.tcl`` and runs in the
+same single ngspice process. It is run twice, with Q stored at 0 and at 1:
+a parameter sets the state nodes by ``.ic``, and ``alterparam`` and ``reset``
+switch it once between the halves. Every run starts from that operating
+point, so no transient spends time on clocking a state in.
+
+=====================  ==========================================================
+item                   method
+=====================  ==========================================================
+clock to Q             CLK rises with D long settled at the other level, over
+                       the 5 x 5 grid of CLK slew and Q load. Q rising is
+                       stored 0, Q falling is stored 1 (``rising_edge``,
+                       non_unate)
+setup and hold         3 x 3 tables at the kit's index points (0.01, 0.5 and
+                       1.5 ns for CLK slew by D slew), at the least load. D moves
+                       x before (setup) or after (hold) the CLK edge, both at
+                       50%. A run passes when Q is past 50% of its new level by
+                       the reference clock-to-Q plus 10% and within 10% of the
+                       rail at the end. Larger x passes in both cases
+bisection              on x, in ngspice's own control language. The first point
+                       of a table searches -0.5 to 1.0 ns (setup) or -1.0 to
+                       0.5 ns (hold) in 11 steps, and each later point starts
+                       from its neighbour's result, 0.5 ns either side, in 10
+                       steps, in snake order through the grid. The step count
+                       is fixed, so a bracket is about 1 ps wide at the end.
+                       The table takes the passing end. A bisection that never
+                       saw both a pass and a fail did not settle, and stops
+                       the run
+least pulse width      high and low, at each constraint CLK slew, with Q
+                       changing. The least full-swing pulse (one ramp long) is
+                       tried first, and if it works it is the figure, as in the
+                       kit's tables at 0.5 and 1.5 ns; otherwise 10 steps of
+                       bisection up to 1 ns more. The longer of the two stored
+                       levels is kept
+pin energy             CLK and D edges with Q kept (D at the stored level, or
+                       CLK low), the mean of both stored levels, less leakage.
+                       The clock-to-Q energy is what the switching CLK rise
+                       takes beyond CLK's own rise energy, so a tool that adds
+                       both gets the whole edge
+leakage                the eight states of CLK, D and Q. The state is set by
+                       edges at the start, and the current is read 10 us later,
+                       by Gear integration: floating stack nodes in the
+                       feedback paths charge by leakage alone over
+                       microseconds, and trapezoidal integration leaves the
+                       supply current ringing by a microampere
+=====================  ==========================================================
+
+The Liberty carries an ``ff`` group, ``clock : "true"`` on CLK,
+``min_pulse_width``, ``setup_rising`` and ``hold_rising`` groups with
+``rise_constraint`` (D rising) and ``fall_constraint`` tables, and one
+``internal_power`` group on each input. The Verilog model is an ``always``
+block on the rising clock with a specify delay and a ``$setuphold`` at the
+middle constraint point, the larger of the two D edges.
+
+The log's figures are checked all together, so one broken run names every
+failure at once: a reference clock-to-Q with no number (D never reaches Q),
+a bisection that did not settle, a state that was lost, and a count of
+figures short of the grid.
+
 Liberty and Verilog
 -------------------
 

@@ -29,14 +29,15 @@ def result(cell, corner):
     return path
 
 
-# ngspice starts, read from the logs that make lib wrote
-@pytest.mark.parametrize("cell", ["dco_inv_1", "sky130_fd_sc_hd__inv_2"])
+# ngspice starts, read from the logs that make lib wrote; ngspice notes its compatibility mode
+# once at start, while a flip-flop's deck resets its circuit and prints "Circuit:" again
+@pytest.mark.parametrize("cell", ["dco_inv_1", "sky130_fd_sc_hd__inv_2", "tdc_dff_1", "sky130_fd_sc_hd__dfxtp_1"])
 def test_one_start_per_cell_and_corner(cell):
     starts = 0
     for corner in CORNERS:
         result(cell, corner)
         log = (BUILD / corner / cell / "ngspice.log").read_text()
-        starts += len(re.findall(r"^Circuit: ", log, re.M))
+        starts += len(re.findall(r"^Note: Compatibility modes selected", log, re.M))
     assert starts == 2
 
 
