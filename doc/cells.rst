@@ -141,6 +141,99 @@ The ring's path is B to Y, which is 8% to 9% faster than the kit's and takes
 27% less energy. A_N carries the static enable, so its larger capacitance
 and inverter cost nothing in the ring.
 
+tdc_dff_1
+---------
+
+tdc_dff_1 is the library's flip-flop (Q takes D at the rising edge of CLK).
+It samples the TDC line on ref_clk and is the first divide-by-2 behind the
+DCO. It is a static master-slave flip-flop with its own two clock phases,
+so that a slow CLK edge never opens master and slave together.
+
+==========================  ====================================  ==============
+stage                       devices                               W (um), n / p
+==========================  ====================================  ==============
+clock inverters             clkn = !CLK, clkp = !clkn             0.42 / 0.64
+master pass gate            D to m0, open while CLK is low        0.42 / 0.42
+master inverter             m1 = !m0                              0.42 / 0.47
+master feedback             three-state inverter m1 to m0, on     0.42 / 0.42
+                            while CLK is high
+slave pass gate             m1 to s0, open while CLK is high      0.42 / 0.42
+output inverter             Q = !s0, also the slave's store       0.65 / 1.0
+slave feedback              three-state inverter Q to s0, on      0.42 / 0.42
+                            while CLK is low
+==========================  ====================================  ==============
+
+Against the kit's dfxtp_1 (24 devices) it has no inverter in front of the
+master and no output buffer behind the slave, so it holds 20 devices and its
+loop from CLK through Q and an inverter back to D is shorter. Every nfet is
+0.42 um or wider, so no device needs the special_nfet_01v8 name.
+
+The layout is 13 sites (5.98 by 2.72 um, 16.266 um2), against 16 sites for
+dfxtp_1, and its ten poly columns run CLK, clkn, a diffusion break, the master
+pass gate, the master feedback clock, m1, m0, the slave pass gate, the slave
+feedback clock, Q and s0. Four of the columns carry one clock phase on the
+nfet and the other on the pfet, with the poly bent across between columns.
+clkn and clkp each run on one metal1 line, and every other net is on li1.
+12 sites, the aim of the plan, did not fit. Four poly contacts of the slave
+latch must sit in the single contact band between the rows (0.27 um pads at
+0.21 um spacing), and the output devices hold the s0 and Q contacts to that
+band as well, which costs about 0.43 um against the 0.40 um that 12 sites
+would leave. The master inverter's pfet is 0.47 um, not 0.64 um, because a
+wider one pushes its poly contact into the li1 room of the m1 strap. Around
+those contacts the psdm hint is raised and the npc hint widened (see the
+template's note on licon.9).
+
+=======  =========  ====================================================
+port     direction  pin
+=======  =========  ====================================================
+CLK      input      li1, covers (0.23, 1.53)
+D        input      li1 strip at x = 1.61, y = 0.255 to 2.44
+Q        output     li1, covers (5.75, 0.85) and (5.75, 1.19)
+=======  =========  ====================================================
+
+The extraction gives 10.01 fF of wiring capacitance. The figures below are
+from ``make lib`` (reports/kit_comparison.md), with both flip-flops
+characterised the same way on the netlists of ``signoff extract``.
+Clock-to-Q is at a CLK slew of 0.04 ns and 8 fF; setup and hold are at a CLK
+slew and a D slew of 0.01 ns, and a negative figure allows D to move after
+the clock (hold) or reach it after the clock (setup).
+
+====================================  ==========  ========  ==========  ========
+figure                                tdc_dff_1   dfxtp_1   tdc_dff_1   dfxtp_1
+                                      tt          tt        ss          ss
+====================================  ==========  ========  ==========  ========
+area (um2)                            16.2656     20.0192   16.2656     20.0192
+CLK capacitance (fF)                  1.89        2.04      1.84        1.99
+D capacitance (fF)                    4.65        1.83      4.69        1.78
+clock to Q rising (ps)                323.5       341.8     515.5       549.7
+clock to Q falling (ps)               311.3       333.2     526.4       551.5
+setup, rising D (ps)                  -16.6       73.5      -16.6       144.5
+setup, falling D (ps)                 55.2        107.9     83.0        204.6
+hold, rising D (ps)                   54.0        -31.7     93.5        -69.1
+hold, falling D (ps)                  -0.2        -36.1     -2.4        -53.0
+least CLK pulse high (ps)             171.1       162.3     309.8       283.4
+least CLK pulse low (ps)              174.0       235.5     284.4       403.5
+CLK cycle with Q still (fJ)           39.99       42.58     31.89       33.83
+clock edge that switches Q (fJ)       29.19       39.30     23.34       31.32
+mean leakage (nW)                     0.0456      0.0591    0.0456      0.0628
+====================================  ==========  ========  ==========  ========
+
+The divider bench on the extracted cells divides by exactly 2 at 1.2 times
+the code-15 frequency at both corners, where dfxtp_1 divides by 3 at ss (see
+the divide-by-2 notes).
+
+Two properties follow from the missing input inverter and must be known by
+whoever places the cell. D loads its driver with the master's pass gate and
+node, 4.65 fF against 1.83 fF, which the TDC buffer must drive. And the hold
+for a rising D is positive: the master's pfet is gated by clkp, two inverters
+after CLK, so a rising D still passes for a while after the edge. The hold
+grows with both slews. At tt it is 54 ps with fast edges, 167 ps and 233 ps
+at a CLK slew of 0.5 ns and 1.5 ns, and 482 ps at a D slew of 1.5 ns; at ss
+the same points give 94, 269, 465 and 557 ps. In the divider
+D moves a clock-to-Q and an inverter delay after a CLK edge of about 40 ps,
+far beyond it. In the TDC a positive hold only moves the instant at which
+the line is sampled, by the same amount for every flip-flop on the spine.
+
 dco_ring5
 ---------
 

@@ -209,11 +209,15 @@ Run time
 
 ``make lib`` runs the extraction, then one characteriser a cell and corner
 through ``make -j`` with as many jobs as there are cores, then the merge and
-the Verilog writer. For the three cells and their kit cells at both corners
-(12 processes) it took 115 s on 2 cores (``taskset -c 0,1 make lib`` after
-removing the built results). An inverter takes about 8 s, of which about
-6.7 s is ngspice loading the models, and a three-state cell about 30 s. CI
-prints the step's time.
+the Verilog writer. The flip-flops are listed first, so they start first in
+the pool. For the four cells and their four kit cells at both corners
+(16 processes) the characterisation step took 196 s on 2 cores, and the whole
+``make lib`` with the extraction 3 min 16 s (``taskset -c 0,1 make lib``
+after removing build/char, build/lib, build/verilog and build/extracted).
+That is inside the 8 minutes of the architecture. A flip-flop takes about
+45 s at tt and 75 s at ss, of which about 1,000 short transients (the
+bisections mostly) take all but the 7 s of loading the models. An inverter
+takes about 8 s and a three-state cell about 30 s. CI prints the step's time.
 
 Tests
 -----
@@ -222,7 +226,10 @@ Tests
 test                                           what it holds
 =============================================  =======================================================
 test_char.py, one start per cell and corner    the ngspice logs of ``make lib`` hold one
-                                               ``Circuit:`` line each, two for the two corners
+                                               start each (ngspice's note of its compatibility
+                                               mode, which it prints once at start; a flip-flop's
+                                               ``reset`` prints ``Circuit:`` again), for dco_inv_1,
+                                               inv_2, tdc_dff_1 and dfxtp_1
 test_char.py, input edge                       the deck's own measure of the input edge is the slew
                                                index within 1%, at 0.01 ns and 0.5 ns
 test_char.py, failures                         a missing netlist, a netlist with no .subckt of the
@@ -243,6 +250,20 @@ test_char_three_state.py, planted bug          tests/faults/char_off_capacitance
                                                ten times the product's
 test_char_three_state.py, views                the Liberty holds one enable, one disable and one data
                                                group for dco_tinv_1, and the Verilog releases Z
+test_char_sequential.py, failures              one ngspice process on a copy of dfxtp_1's netlist with
+                                               its Q pull-down removed and D slowed by 2 ns (a
+                                               deliberate test bug written by the test): the run stops
+                                               and names both "D never reaches Q" and the setup and
+                                               hold bisections that did not settle; a state node
+                                               missing from the netlist stops the run too
+test_char_sequential.py, log                   a log case of dfxtp_1 parses, and a missing end, a
+                                               garbled, an unsettled or a missing bisection, a lost
+                                               state and a missing measure each stop the parse
+test_char_sequential.py, picks                 the longer of two unequal pulse widths in both orders
+test_char_sequential.py, views                 tdc_dff_1's Liberty holds the ff group, the clock pin
+                                               and one group of each timing type, and its Verilog the
+                                               clocked block, the specify delay and ``$setuphold``;
+                                               the Verilog writer refuses a setup without a hold
 test_char_second_method.py                     see below
 =============================================  =======================================================
 
@@ -270,3 +291,21 @@ capacitance with the driver off by a small signal at mid-rail, a different
 method from charge over a full swing. For dco_tinv_1 it gave 2.97 fF against
 2.65 fF in the Liberty, and the test holds it to 30%. These figures come
 from the test's own decks, run once more from a script to print them.
+
+For flip-flops, tests/cases/char/setup_by_hand.sp is a plain deck that sets
+the stored level with a first clock pulse instead of ``.ic`` and times the
+second CLK edge with ngspice's own trig and targ. tests/test_char_sequential.py
+scans D's offset in 10 ps steps around the table's value at a CLK slew of
+0.01 ns and a D slew of 0.5 ns, where the two D edges differ by 100 ps or
+more, and takes the least offset at which clock-to-Q grows by at most 10% and
+every longer one passes too. For both flip-flops at tt, seven of the eight
+setup and hold figures agree with the table within 20 ps. The eighth, the
+hold of tdc_dff_1 for a rising D, is a listed miss: the deck needs 186 ps
+against 166 ps in the table. The clock pulse leaves the floating nodes of the
+feedback stacks at other levels than the operating point does, and the
+rising D of tdc_dff_1 passes through the master's pfet, where that matters
+most. The sign-off checks this table at another point (CLK slew 0.5 ns, D
+slew 0.01 ns), where the cell works at 175.6 ps against 167.2 ps in the table
+and is disturbed at 117.1 ps. The sign-off simulates setup, hold, pulse
+width, pin capacitance and energy only roughly, so these figures rest on this
+test and on the sign-off's ``works`` and ``disturbed`` runs together.

@@ -7,9 +7,10 @@ cells for SKY130: architecture* answers each one, and the test or step of
 the plan's order of work that covers it. The third round (findings 19 to 22)
 is entered with the routed block in step 5.
 
-The DCO's three row cells, the reference ring dco_ring5, the characteriser,
-the trim sweep and the sign-off configuration are built so far, so most
-other tests are named by the step that will build them.
+The DCO's three row cells, the reference ring dco_ring5, the flip-flop
+tdc_dff_1, the characteriser with its sequential part, the trim sweep, the
+divider bench and the sign-off configuration are built so far, so most other
+tests are named by the step that will build them.
 
 Findings of the design review
 -----------------------------
@@ -100,8 +101,12 @@ Findings of the design review
      - medium
      - The first divide-by-2 is our own flip-flop, followed by a ripple
        divide-by-4 and a Gray counter at DCO/8.
-     - Step 5, with a toggle bench on the extracted divider at ss at 1.2
-       times the code-15 frequency.
+     - Built in step 4: ``make divider`` clocks tdc_dff_1 with its feedback
+       inverter, behind a dco_inv_1, at 1.2 times the sweep's code-15
+       frequency (1.285 GHz at ss, 1.985 GHz at tt) on the extracted cells.
+       It divides by exactly 2 at both corners, and tests/test_divider.py
+       holds the row and its 1% period check. The kit's dfxtp_1 on the same
+       bench divides by 3 at ss.
    * - 10
      - The kit's Liberty tables differ from ngspice on the kit's own netlists
        by 10% to 40%, which would bias a comparison with our ngspice-based
@@ -199,9 +204,12 @@ to 18.
        step count from the neighbour's result, states preset with .ic, and
        flip-flops first in the pool. Start counts are read from the logs of
        ``make lib``.
-     - Step 4, with the time of ``make lib`` on 2 cores printed by CI. In
-       step 2 it took 19 s for dco_inv_1 and inv_2 at both corners, and in
-       step 3 115 s for the three DCO cells and their kit cells.
+     - Built in step 4. ``make lib`` for four cells and four kit cells at
+       both corners, tdc_dff_1 and dfxtp_1 among them, took 3 min 16 s on
+       2 cores (196 s of characterisation), and CI prints the step's time.
+       tests/test_char.py reads one ngspice start for each cell and corner
+       from the logs of ``make lib``, and the failure cases of
+       tests/test_char_sequential.py share one ngspice process.
    * - 18
      - Sizing the TDC buffer on the schematic misses the 18% that extraction
        adds, and a second method between a schematic line and extracted
@@ -227,6 +235,22 @@ arrangement. All pfets of the library are now pfet_01v8_hvt under the kit's
 band (MASKHINTS_HVTP), and the check passes. The trim sweep was run again
 with the hvt devices, and the reference ring now runs at 2.71 GHz at tt,
 still inside its row.
+
+tdc_dff_1 has no inverter in front of its master, which makes it smaller and
+its divide-by-2 loop shorter, but leaves the master's pass gate open to a
+rising D until clkp rises, two inverters after CLK. Its hold for a rising D
+is therefore positive, 54 ps at tt with fast edges and up to 0.56 ns at ss
+with a 1.5 ns D slew (see the cell notes), where the kit's dfxtp_1 has
+negative holds. The divider and the TDC both tolerate it, and the figures
+are in the Liberty, but a later tdc_dff_2 can close the master on CLK itself.
+
+The helper that drew tdc_dff_1 found that neither DRC deck checks licon.9
+(0.11 um from a poly contact to psdm). A full-width psdm band over a poly
+contact above the template's band would pass the sign-off and break the
+rule. tdc_dff_1 raises its psdm hint around such contacts. Our own
+flow/klayout/licon9.py checks the rule on every cell's GDS in the unit tests
+(tests/test_licon9.py), and the pending list keeps a row for the sign-off's
+gap.
 
 Second review of the plan
 -------------------------
@@ -264,4 +288,9 @@ was simulated for them, and the rules below are what we will build.
        requires one dco_out cycle for every two ring cycles at every code and
        both corners. Otherwise dco.oscillates is 0.
      - Steps 4 to 6
-     - Not built yet, on the pending list.
+     - The divider half is built in step 4: ``make divider`` holds tdc_dff_1
+       with its feedback inverter at 1.2 times the code-15 frequency, that
+       is 1.285 GHz and 778 ps at ss, stricter than the 870 ps above, and it
+       divides by exactly 2 at tt and ss (tests/test_divider.py). The DCO
+       bench that must hold the divider at every code comes with step 6 and
+       stays on the pending list.

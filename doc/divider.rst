@@ -68,13 +68,16 @@ The kit flip-flop runs on the same bench with
 flip-flop, corner           clock   CLK rises   Q rises       row      Q (GHz)    error (%)     Q swing (V)
                             (GHz)
 ==========================  ======  ==========  ============  =======  =========  ============  ============
+tdc_dff_1, tt               1.9853  64          32            1        0.9926     0.000         -0.033 to 1.857
+tdc_dff_1, ss               1.2854  64          32            1        0.6427     0.000         -0.023 to 1.648
 dfxtp_1, tt                 1.9853  64          32            1        0.9926     0.000         -0.042 to 1.874
 dfxtp_1, ss                 1.2854  64          21            0        0.4285     -33.333       -0.042 to 1.668
 ==========================  ======  ==========  ============  =======  =========  ============  ============
 
-The kit's dfxtp_1 divides by 2 at tt. At ss it misses the CLK edge that
-follows each change of Q and divides by 3, so Q runs at a third of the
-clock. This is the case that finding 9 foresaw from the kit's Liberty.
-
-tdc_dff_1 has no layout yet, so ``make divider`` stops on its missing
-netlist, and the table holds the kit flip-flop only.
+tdc_dff_1 divides by exactly 2 at both corners, so the row holds. The kit's
+dfxtp_1 divides by 2 at tt. At ss it misses the CLK edge that follows each
+change of Q and divides by 3, so Q runs at a third of the clock. This is the
+case that finding 9 foresaw from the kit's Liberty. Our flip-flop has no
+input inverter in the D path and takes Q from the slave's own inverter, so
+its loop of clock-to-Q, feedback inverter and setup is shorter by about two
+gate delays.

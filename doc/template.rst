@@ -96,6 +96,23 @@ spacing, poly stays 0.105 um inside (half of 0.21 um) and li1 stays 0.085 um
 inside (half of 0.17 um). Only the rails, the straps, the wells and the
 full-width marker and implant bands reach the edge.
 
+Poly contacts
+-------------
+
+Poly contacts sit in the band from 1.075 to 1.245 um between the rows. Below
+it licon.14 keeps them 0.19 um above a 0.42 um nfet, and above it they must
+stay 0.235 um from pdiff, which Magic checks, and 0.11 um from psdm
+(licon.9), which neither DRC deck checks. The full-width psdm band from
+1.355 um meets licon.9 for contacts in the band. A cell that puts a contact
+higher, as tdc_dff_1 does in its slave latch, must cut its psdm hint around
+it, and flow/klayout/licon9.py checks every cell's GDS for this in the unit
+tests. li1 over a contact must reach 0.08 um past it on two opposite sides
+(li.5), so where an li1 track runs beside the contacts, each pad is 0.33 um
+wide and neighbouring contacts stand at least 0.50 um apart.
+
+A new cell's LEF is committed under lef/ with its layout (``make refresh``
+copies it), because the sign-off's lef check reads the committed file.
+
 Ports and pins
 --------------
 

@@ -11,14 +11,18 @@ to compare area, delay and energy.
 
 So far the library holds three row cells of the DCO: `dco_inv_1`, the
 inverter of stages 1 to 4, `dco_nand2b_1`, stage 0 with the enable, and
-`dco_tinv_1`, the three-state trim inverter. The reference ring `dco_ring5`
-holds five `dco_inv_1` with a kit tap cell at each end. All pass DRC,
-abutment, LVS, the LEF check and the originality check of the sign-off, and
-the ring runs at 2.71 GHz with a 2.04 V swing at tt after extraction. The row
-cells have Liberty at tt and ss from our own Tcl characteriser, which the
-sign-off's liberty and arcs checks pass, and Verilog models written from that
-Liberty. The sizes of the trim inverter and the NAND come from a sweep of all
-16 trim codes of the DCO core schematic at both corners.
+`dco_tinv_1`, the three-state trim inverter. `tdc_dff_1`, a static
+master-slave flip-flop on 13 sites against the kit's 16, samples the TDC line
+and divides the DCO by 2. The reference ring `dco_ring5` holds five
+`dco_inv_1` with a kit tap cell at each end. All pass DRC, abutment, LVS, the
+LEF check and the originality check of the sign-off, and the ring runs at
+2.71 GHz with a 2.04 V swing at tt after extraction. The row cells have
+Liberty at tt and ss from our own Tcl characteriser, with clock-to-Q, setup,
+hold and pulse width for the flip-flop, which the sign-off's liberty and arcs
+checks pass, and Verilog models written from that Liberty. The sizes of the
+trim inverter and the NAND come from a sweep of all 16 trim codes of the DCO
+core schematic at both corners, and the divide-by-2 follows 1.2 times the
+fastest code at both corners.
 
 The cell frame is described in [doc/template.rst](doc/template.rst), the
 cells and the ring in [doc/cells.rst](doc/cells.rst), the trim sweep in
@@ -69,7 +73,7 @@ These are used where they are installed on the machine, with the kit under
 | netgen 1.5 | LVS, run by `signoff` |
 | ngspice 45 | the characteriser, the trim sweep, and the ring bench run by `signoff` |
 | tclsh 8.6 | the characteriser, the Liberty and Verilog writers, the report, and the trim sweep and divider scripts |
-| KLayout 0.30 | the kit's DRC deck, run by `signoff` |
+| KLayout 0.30 | the kit's DRC deck, run by `signoff`, and our licon.9 check (`$PYTHON_EXE`, the Python with the klayout module) |
 | Python 3 and pytest | bench scripts and unit tests |
 
 KLayout's sky130A PCell library is not usable here, because its Python
@@ -85,7 +89,7 @@ and netgen. pytest is installed from PyPI by `.ci/run` where it is missing.
 | lef/, lib/, verilog/ | committed views |
 | char/ | the Tcl characteriser, the Liberty and Verilog writers and the kit comparison report |
 | reports/ | short generated reports |
-| flow/magic/, flow/xschem/ | batch scripts for Magic and xschem |
+| flow/magic/, flow/xschem/, flow/klayout/ | batch scripts for Magic and xschem, and our licon.9 check |
 | benches/ | ngspice decks, bench scripts and the DCO core schematic |
 | signoff/ | cells.toml, the locked cells.limits.toml, pending |
 | tests/ | unit tests, with inputs in tests/cases/ and planted faults in tests/faults/ |
