@@ -103,10 +103,8 @@ proc char::hold_state {pins state vdd} {
     lmap pin $pins bit $state {hold $pin [level $bit $vdd]}
 }
 
-proc char::deck {options info ports inputs outputs arcs} {
-    variable measures
-    variable settle_base
-    variable settle_per_farad
+# models, the cell, its supplies and a source on each input
+proc char::bench_lines {options ports inputs} {
     set cell [dict get $options cell]
     set corner [dict get $options corner]
     set vdd [dict get $corner vdd]
@@ -118,8 +116,6 @@ proc char::deck {options info ports inputs outputs arcs} {
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".include \"[dict get $options netlist]\""
     lappend lines ""
-
-    # cell and supplies
     lappend lines "xdut [lmap port $ports {node $port}] $cell"
     foreach pin {VPWR VPB} {
         lappend lines "[source_name $pin] [node $pin] 0 $vdd"
@@ -130,6 +126,15 @@ proc char::deck {options info ports inputs outputs arcs} {
     foreach pin $inputs {
         lappend lines "[source_name $pin] [node $pin] 0 pwl(0 0 1 0)"
     }
+    return $lines
+}
+
+proc char::deck {options info ports inputs outputs arcs} {
+    variable measures
+    variable settle_base
+    variable settle_per_farad
+    set vdd [dict get $options corner vdd]
+    set lines [bench_lines $options $ports $inputs]
     foreach pin $outputs {
         lappend lines "c_[string tolower $pin] [node $pin] 0 1f"
     }

@@ -359,26 +359,8 @@ proc char::sequential_deck {options info ports inputs} {
     if {[dict keys [dict get $info outputs]] ne "Q"} {
         fail "$cell: the characteriser times flip-flops with the one output Q"
     }
-    set corner [dict get $options corner]
-    set vdd [dict get $corner vdd]
-    set model [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-
-    set lines {}
-    lappend lines "* characterisation of $cell at [dict get $corner name], written by char/characterise.tcl"
-    lappend lines ".lib \"$model\" [dict get $corner process]"
-    lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".include \"[dict get $options netlist]\""
-    lappend lines ""
-    lappend lines "xdut [lmap port $ports {node $port}] $cell"
-    foreach pin {VPWR VPB} {
-        lappend lines "[source_name $pin] [node $pin] 0 $vdd"
-    }
-    foreach pin {VGND VNB} {
-        lappend lines "[source_name $pin] [node $pin] 0 0"
-    }
-    foreach pin $inputs {
-        lappend lines "[source_name $pin] [node $pin] 0 pwl(0 0 1 0)"
-    }
+    set vdd [dict get $options corner vdd]
+    set lines [bench_lines $options $ports $inputs]
     lappend lines "c_q n_q 0 1f"
     lappend lines {*}[state_lines $info $ports [dict get $options netlist] $vdd]
     lappend lines "" ".control"
