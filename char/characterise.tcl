@@ -673,26 +673,31 @@ proc char::tables {options info inputs outputs arcs leakage points disables off 
         }
     }
 
-    # leakage in nW, by Liberty "when"
+    result $options $info $inputs $area $inputs $leakage $pins $result_arcs $input_slews \
+        [three_state $info] [off_capacitance $off $vdd] {}
+}
+
+# the result of one cell and corner; leakage in nW by Liberty "when" over the names of its states
+proc char::result {options info inputs area names leakage pins arcs input_slews three_state output_pins sequential} {
+    set corner [dict get $options corner]
     set leakage_nw {}
     set total 0.0
-    foreach state [vectors [llength $inputs]] {
+    foreach state [vectors [llength $names]] {
         set value [format %.6g [expr {[dict get $leakage [join $state {}]] * 1e9}]]
-        dict set leakage_nw [when $inputs $state] $value
+        dict set leakage_nw [when $names $state] $value
         set total [expr {$total + $value}]
     }
-
-    return [dict create \
-        cell $cell corner $corner_name process [dict get $corner process] \
-        vdd $vdd temp [dict get $corner temp] \
+    dict create \
+        cell [dict get $options cell] corner [dict get $corner name] process [dict get $corner process] \
+        vdd [dict get $corner vdd] temp [dict get $corner temp] \
         netlist [dict get $options netlist] \
-        slews $slews loads $loads area $area \
+        slews [dict get $options slews] loads [dict get $options loads] area $area \
         inputs $inputs outputs [dict get $info outputs] \
-        pins $pins arcs $result_arcs \
+        pins $pins arcs $arcs \
         leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
         input_slews $input_slews \
-        three_state [three_state $info] output_pins [off_capacitance $off $vdd] \
-        sequential {}]
+        three_state $three_state output_pins $output_pins \
+        sequential $sequential
 }
 
 # enable tables at the driven level's side state, disable delays repeated over the loads

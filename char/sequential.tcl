@@ -608,28 +608,10 @@ proc char::sequential_tables {options info inputs found area} {
         dict set constraints pulse ${edge}_constraint $values
     }
 
-    # leakage in nW over CLK, D and Q
-    set names [list $clock $data Q]
-    set leakage_nw {}
-    set total 0.0
-    foreach state [vectors 3] {
-        set value [format %.6g [expr {[dict get $leak [join $state {}]] * 1e9}]]
-        dict set leakage_nw [when $names $state] $value
-        set total [expr {$total + $value}]
-    }
-
-    return [dict create \
-        cell $cell corner $corner_name process [dict get $corner process] \
-        vdd $vdd temp [dict get $corner temp] \
-        netlist [dict get $options netlist] \
-        slews $slews loads $loads area $area \
-        inputs $inputs outputs [dict get $info outputs] \
-        pins $pins arcs $arcs \
-        leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
-        input_slews $input_slews \
-        three_state {} output_pins {} \
-        sequential [dict create clocked_on $clock next_state $data constraint_slews $constraint_slews \
-            constraints $constraints pin_power $power]]
+    # leakage over CLK, D and Q
+    result $options $info $inputs $area [list $clock $data Q] $leak $pins $arcs $input_slews {} {} \
+        [dict create clocked_on $clock next_state $data constraint_slews $constraint_slews \
+            constraints $constraints pin_power $power]
 }
 
 # the greatest of a list, for the worse of two pulse widths
