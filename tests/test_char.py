@@ -125,8 +125,8 @@ def test_verilog_writer_refuses_garbled_liberty(tmp_path):
 def results_copy(tmp_path):
     folder = tmp_path / "char"
     for corner in CORNERS:
-        for cell in ["dco_inv_1", "dco_tinv_1", "dco_nand2b_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__einvp_1",
-                     "sky130_fd_sc_hd__nand2b_1"]:
+        for cell in ["dco_inv_1", "dco_tinv_1", "dco_nand2b_1", "tdc_dff_1", "sky130_fd_sc_hd__inv_2",
+                     "sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__nand2b_1", "sky130_fd_sc_hd__dfxtp_1"]:
             (folder / corner / cell).mkdir(parents=True)
             shutil.copy(result(cell, corner), folder / corner / cell / "result.tcl")
     return folder
@@ -138,6 +138,8 @@ def test_report_from_results(tmp_path):
     text = (tmp_path / "report.md").read_text()
     assert text.count("## dco_inv_1 against sky130_fd_sc_hd__inv_2") == 2
     assert "| area (um2) | 3.7536 | 3.7536 | 1.00 | 3.7536 |" in text
+    assert text.count("## tdc_dff_1 against sky130_fd_sc_hd__dfxtp_1") == 2
+    assert text.count("| setup, rising D, CLK slew 0.01 ns, D slew 0.01 ns (ps) |") == 2
 
 
 # each damage names one edit of a good result; None removes the file
