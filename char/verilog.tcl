@@ -92,16 +92,8 @@ proc char::verilog {path cell} {
                     }
                     set delays {}
                     foreach table {cell_rise cell_fall} {
-                        set values [libread::table [libread::group $timing_body $table *]]
-                        lassign $specify_point row column
-                        set index_1 [lindex $values 0]
-                        set index_2 [lindex $values 1]
-                        if {$row >= [llength $index_1] || $column >= [llength $index_2]} {
-                            fail "$table of $cell $related to $name has no entry ($row, $column)"
-                        }
-                        lappend delays [format %.4f [lindex $values 2 $row $column]]
-                        set slew [lindex $index_1 $row]
-                        set load [lindex $index_2 $column]
+                        lassign [table_entry [libread::group $timing_body $table *] $specify_point "$table of $cell $related to $name"] delay slew load
+                        lappend delays [format %.4f $delay]
                     }
                     lappend arcs [list $related $name $type {*}$delays]
                 }
