@@ -64,7 +64,8 @@ lib: views
 
 lib-files: $(FLIP_FLOP_RESULTS) $(LIBS) $(VERILOG) $(RESULTS)
 
-build/extracted/done: $(foreach cell,$(LIB_CELLS),cells/$(cell)/$(cell).mag build/xschem/$(cell).spice) signoff/cells.toml
+# the Makefile holds the cell lists, so a new kit cell extracts again
+build/extracted/done: $(foreach cell,$(LIB_CELLS),cells/$(cell)/$(cell).mag build/xschem/$(cell).spice) signoff/cells.toml Makefile
 	signoff extract signoff/cells.toml --out build/extracted/log $(LIB_CELLS) $(KIT_CELLS)
 	touch $@
 
