@@ -234,59 +234,6 @@ proc divider::expect_numbers {log line words names} {
     }
 }
 
-# wrdata's columns of time, CLK and Q
-proc divider::read_wave {path} {
-    set text [char::read_file $path "no waveform $path"]
-    set lines [split [string trim $text] \n]
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[llength $header] != 3 || [lindex $header 1] ne "v(clk)" || [lindex $header 2] ne "v(q)"} {
-        char::fail "$path: unparsed header: [lindex $lines 0]"
-    }
-    set times {}
-    set clk {}
-    set q {}
-    foreach line [lrange $lines 1 end] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 3} {
-            char::fail "$path: unparsed line: $line"
-        }
-        foreach word $words {
-            if {![char::is_number $word]} {
-                char::fail "$path: unparsed line: $line"
-            }
-        }
-        lassign $words time clk_value q_value
-        if {[llength $times] > 0 && $time < [lindex $times end]} {
-            char::fail "$path: time runs back at $time"
-        }
-        lappend times $time
-        lappend clk $clk_value
-        lappend q $q_value
-    }
-    return [list $times $clk $q]
-}
-
-# rising crossings of a level inside (start, end], at times interpolated between samples
-proc divider::rises {times values level start end} {
-    if {[llength $times] < 2 || [lindex $times end] < $end} {
-        char::fail "the waveform ends before [format %.3f [expr {$end * 1e9}]] ns"
-    }
-    set found {}
-    set previous_time [lindex $times 0]
-    set previous [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$previous < $level && $value >= $level} {
-            set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
-            if {$at > $start && $at <= $end} {
-                lappend found $at
-            }
-        }
-        set previous_time $time
-        set previous $value
-    }
-    return $found
-}
-
 proc divider::extremes {times values start end} {
     set low {}
     set high {}
@@ -327,10 +274,10 @@ proc divider::report {result corner flop} {
     set vdd [dict get $corner vdd]
     set clock_ghz [dict get $result freq_ghz]
     lassign [dict get $result window] start end cycles
-    lassign [read_wave [dict get $result wave]] times clk q
+    lassign [char::read_waves [dict get $result wave] {v(clk) v(q)}] times clk q
 
-    set clk_rises [llength [rises $times $clk [expr {$vdd / 2.0}] $start $end]]
-    set q_times [rises $times $q [expr {$vdd / 2.0}] $start $end]
+    set clk_rises [llength [char::rising_crossings $times $clk [expr {$vdd / 2.0}] $start $end]]
+    set q_times [char::rising_crossings $times $q [expr {$vdd / 2.0}] $start $end]
     set q_rises [llength $q_times]
     lassign [extremes $times $q $start $end] low high
     set full [swings $low $high $vdd]

@@ -48,6 +48,8 @@ foreach b3 0 1
 end
 
 * second method: the waveform of codes 0 and 15 over a long window, for a count of crossings
+set wr_singlescale
+set wr_vecnames
 if long > 0
   alter vtrim0 dc = 0
   alter vtrim1 dc = 0

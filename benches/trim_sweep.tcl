@@ -146,33 +146,11 @@ proc sweep::swings {vmin vmax vdd} {
     expr {$vmin <= $rail_share * $vdd && $vmax >= (1 - $rail_share) * $vdd}
 }
 
-# rising crossings of half vdd within the window, from wrdata's time and value columns
+# rising crossings of half vdd within the window, in the last stage's waveform
 proc sweep::count_rises {path vdd window} {
     lassign $window start end
-    set text [char::read_file $path "no waveform $path"]
-    set count 0
-    set previous {}
-    set lines 0
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![char::is_number [lindex $words 0]] || ![char::is_number [lindex $words 1]]} {
-            char::fail "$path: unparsed line: $line"
-        }
-        lassign $words time value
-        incr lines
-        if {$previous ne "" && $previous < $vdd / 2 && $value >= $vdd / 2 && $time > $start && $time <= $end} {
-            incr count
-        }
-        set previous $value
-        set last $time
-    }
-    if {$lines == 0 || $last < $end} {
-        char::fail "$path ends before [expr {$end * 1e9}] ns"
-    }
-    return $count
+    lassign [char::read_waves $path {v(xdco.n4)}] times values
+    llength [char::rising_crossings $times $values [expr {$vdd / 2.0}] $start $end]
 }
 
 proc sweep::report {result corner} {

@@ -345,24 +345,28 @@ proc char::read_result {path} {
             if {![dict exists $arc $table]} {
                 fail "$path: arc $key has no $table"
             }
-            set values [dict get $arc $table]
-            if {[llength $values] != $rows} {
-                fail "$path: $table of arc $key has [llength $values] rows, not $rows"
-            }
-            foreach row $values {
-                if {[llength $row] != $columns} {
-                    fail "$path: $table of arc $key has a row of [llength $row], not $columns"
-                }
-                foreach value $row {
-                    if {![is_number $value]} {
-                        fail "$path: $table of arc $key holds \"$value\", not a number"
-                    }
-                }
-            }
+            check_rows "$path: $table of arc $key" [dict get $arc $table] $rows $columns
         }
     }
     check_sequential $path [dict get $result sequential] [dict get $result inputs] [llength [dict get $result slews]]
     return $result
+}
+
+# a table of rows by columns, every entry a number
+proc char::check_rows {what rows row_count column_count} {
+    if {[llength $rows] != $row_count} {
+        fail "$what has [llength $rows] rows, not $row_count"
+    }
+    foreach row $rows {
+        if {[llength $row] != $column_count} {
+            fail "$what has a row of [llength $row], not $column_count"
+        }
+        foreach value $row {
+            if {![is_number $value]} {
+                fail "$what holds \"$value\", not a number"
+            }
+        }
+    }
 }
 
 # a flip-flop's constraint tables and pin energies, each complete and numeric
@@ -382,24 +386,11 @@ proc char::check_sequential {path sequential inputs slew_count} {
                 fail "$path: the flip-flop has no $kind $table"
             }
             # a pulse width is one row over the CLK slew
-            set rows [dict get $sequential constraints $kind $table]
-            set wanted $count
+            set values [dict get $sequential constraints $kind $table]
             if {$kind eq "pulse"} {
-                set rows [list $rows]
-                set wanted 1
-            }
-            if {[llength $rows] != $wanted} {
-                fail "$path: $kind $table has [llength $rows] rows, not $wanted"
-            }
-            foreach row $rows {
-                if {[llength $row] != $count} {
-                    fail "$path: $kind $table has a row of [llength $row], not $count"
-                }
-                foreach value $row {
-                    if {![is_number $value]} {
-                        fail "$path: $kind $table holds \"$value\", not a number"
-                    }
-                }
+                check_rows "$path: $kind $table" [list $values] 1 $count
+            } else {
+                check_rows "$path: $kind $table" $values $count $count
             }
         }
     }
@@ -411,15 +402,56 @@ proc char::check_sequential {path sequential inputs slew_count} {
             if {![dict exists $sequential pin_power $pin $table]} {
                 fail "$path: pin $pin has no $table"
             }
-            set values [dict get $sequential pin_power $pin $table]
-            if {[llength $values] != $slew_count} {
-                fail "$path: $table of pin $pin has [llength $values] values, not $slew_count"
-            }
-            foreach value $values {
-                if {![is_number $value]} {
-                    fail "$path: $table of pin $pin holds \"$value\", not a number"
-                }
-            }
+            check_rows "$path: $table of pin $pin" [list [dict get $sequential pin_power $pin $table]] 1 $slew_count
         }
     }
+}
+
+# columns of a wrdata file written with wr_singlescale and wr_vecnames: time, then the named vectors
+proc char::read_waves {path names} {
+    set text [read_file $path "no waveform $path"]
+    set lines [split [string trim $text] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne [list time {*}$names]} {
+        fail "$path: unparsed header: [lindex $lines 0]"
+    }
+    set columns [lrepeat [llength $header] {}]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header]} {
+            fail "$path: unparsed line: $line"
+        }
+        foreach word $words {
+            if {![is_number $word]} {
+                fail "$path: unparsed line: $line"
+            }
+        }
+        set time [lindex $words 0]
+        if {[llength [lindex $columns 0]] > 0 && $time < [lindex $columns 0 end]} {
+            fail "$path: time runs back at $time"
+        }
+        set columns [lmap column $columns word $words {linsert $column end $word}]
+    }
+    return $columns
+}
+
+# rising crossings of a level inside (start, end], at times interpolated between samples
+proc char::rising_crossings {times values level start end} {
+    if {[llength $times] < 2 || [lindex $times end] < $end} {
+        fail "the waveform ends before [format %.3f [expr {$end * 1e9}]] ns"
+    }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$previous < $level && $value >= $level} {
+            set at [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$at > $start && $at <= $end} {
+                lappend found $at
+            }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
 }

@@ -243,3 +243,23 @@ def test_verilog_writer_refuses_setup_without_hold(tmp_path):
     run = subprocess.run(["tclsh", str(ROOT / "char/verilog.tcl"), tmp_path / "cut.lib", "tdc_dff_1", tmp_path / "out.v"], capture_output=True, text=True)
     assert run.returncode == 1
     assert "has a setup or a hold, not both" in run.stderr
+
+
+# the result reader holds a flip-flop's tables to their grid
+@pytest.mark.parametrize("old, new, message", [
+    ("setup {rise_constraint {{", "setup {rise_constraint {{x", "setup rise_constraint holds"),
+    ("pulse {rise_constraint {", "pulse {rise_constraint {0.1 ", "pulse rise_constraint has a row of 4, not 3"),
+    ("hold {rise_constraint {{", "hold {rise_constraint {{0.1} {", "hold rise_constraint has 4 rows, not 3"),
+    ("rise_power {", "rise_power {0.01 ", "rise_power of pin"),
+    ("clocked_on CLK", "clocked_on CK", "flip-flop pin CK is not an input"),
+])
+def test_result_reader_refuses_flip_flop_damage(tmp_path, old, new, message):
+    lines = result("tdc_dff_1", "tt_025C_1v80").read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("sequential "))
+    assert old in lines[index]
+    lines[index] = lines[index].replace(old, new, 1)
+    path = tmp_path / "result.tcl"
+    path.write_text("\n".join(lines) + "\n")
+    run = tcl(f"char::read_result {path}")
+    assert run.returncode == 1
+    assert message in run.stderr

@@ -4,24 +4,20 @@ import subprocess
 
 import pytest
 
+import bench_scripts
+from bench_scripts import CORNERS, TYPICAL, figures
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "divider"
 SCRIPT = ROOT / "benches" / "divider.tcl"
-CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-TYPICAL = "tt_025C_1v80"
 
 
 def report(log, corner=TYPICAL):
-    return subprocess.run(["tclsh", SCRIPT, "report", log, corner], capture_output=True, text=True)
+    return bench_scripts.report(SCRIPT, log, corner)
 
 
-def tcl(script):
-    guarded = f"source {SCRIPT}\nif {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=guarded, capture_output=True, text=True)
-
-
-def figures(text):
-    return {words[0]: words[1:] for words in (line.split() for line in text.splitlines()) if words}
+def tcl(snippet):
+    return bench_scripts.tcl(SCRIPT, snippet)
 
 
 def pairs(words):
@@ -160,7 +156,7 @@ def test_extremes_keep_to_the_window():
 
 # a rise at the window's start belongs to the window before
 def test_rises_interpolate_inside_the_window():
-    run = tcl("puts [divider::rises {0 1 2 3 4} {0 1 0 1 1} 0.5 0.5 3]")
+    run = tcl("puts [char::rising_crossings {0 1 2 3 4} {0 1 0 1 1} 0.5 0.5 3]")
     assert run.returncode == 0, run.stderr
     assert [float(word) for word in run.stdout.split()] == [2.5]
 
@@ -211,10 +207,7 @@ def test_run_without_netlist_stops(tmp_path):
 
 # the bench that make ran, on tdc_dff_1 at both corners
 def built(corner):
-    path = ROOT / "build" / "divider" / corner / "divider.txt"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run make divider first")
-    return figures(path.read_text())
+    return bench_scripts.built("divider", corner, "divider.txt", "divider")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -5,20 +5,20 @@ import subprocess
 
 import pytest
 
+import bench_scripts
+from bench_scripts import CORNERS, TYPICAL, figures
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = pathlib.Path(__file__).parent / "cases" / "trim"
 SCRIPT = ROOT / "benches" / "trim_sweep.tcl"
-CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
-TYPICAL = "tt_025C_1v80"
 
 
 def report(log, corner=TYPICAL):
-    return subprocess.run(["tclsh", SCRIPT, "report", log, corner], capture_output=True, text=True)
+    return bench_scripts.report(SCRIPT, log, corner)
 
 
-def tcl(script):
-    guarded = f"source {SCRIPT}\nif {{[catch {{\n{script}\n}} message]}} {{ puts stderr $message; exit 1 }}\n"
-    return subprocess.run(["tclsh"], input=guarded, capture_output=True, text=True)
+def tcl(snippet):
+    return bench_scripts.tcl(SCRIPT, snippet)
 
 
 def edited(tmp_path, edit):
@@ -26,10 +26,6 @@ def edited(tmp_path, edit):
     path = tmp_path / "ngspice.log"
     path.write_text(edit(text))
     return path
-
-
-def figures(text):
-    return {words[0]: words[1:] for words in (line.split() for line in text.splitlines()) if words}
 
 
 def test_good_case_reads():
@@ -113,10 +109,7 @@ def test_short_waveform_stops():
 
 # the sweep that make ran, at both corners
 def built(corner):
-    path = ROOT / "build" / "trim_sweep" / corner / "sweep.txt"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run make sweep first")
-    return figures(path.read_text())
+    return bench_scripts.built("trim_sweep", corner, "sweep.txt", "sweep")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
