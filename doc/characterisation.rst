@@ -260,6 +260,9 @@ test_char_sequential.py, log                   a log case of dfxtp_1 parses, and
                                                garbled, an unsettled or a missing bisection, a lost
                                                state and a missing measure each stop the parse
 test_char_sequential.py, picks                 the longer of two unequal pulse widths in both orders
+test_char_sequential.py, result reader         a flip-flop result with a garbled setup entry, a pulse
+                                               row or hold table of the wrong size, a short pin
+                                               energy row or a clock that is no input is refused
 test_char_sequential.py, views                 tdc_dff_1's Liberty holds the ff group, the clock pin
                                                and one group of each timing type, and its Verilog the
                                                clocked block, the specify delay and ``$setuphold``;
