@@ -39,13 +39,13 @@ PINS_SOURCES := flow/openroad/pin_access.tcl flow/openroad/row_cells.tcl char/co
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 # the sweep reports feed the divider through a pattern rule, which would make them intermediate
 .SECONDARY: $(SWEEPS)
 .SECONDEXPANSION:
 
-all: views lib sweep divider line reports synth
+all: views lib sweep divider line reports synth block
 
 views: $(foreach cell,$(CELLS),build/lef/$(cell).lef build/xschem/$(cell).spice)
 
@@ -150,6 +150,32 @@ build/synth/custom/clkmon.v: $(SYNTH_SOURCES) lib/thorn_tick__$(TYPICAL).lib
 
 build/synth/kit/clkmon.v: $(SYNTH_SOURCES)
 	$(TCLSH) block/synth.tcl kit $(GLUE)
+
+# clkmon through OpenROAD-flow-scripts: the custom build to the end, the kit-only build to placement,
+# side by side, one thread each; every run starts from an empty folder
+BLOCK_TARGET_custom := finish
+BLOCK_TARGET_kit := place
+block_results = build/block/$(1)/results/sky130hd/clkmon/$(1)
+BLOCK_SOURCES := flow/orfs/common.mk block/clkmon.sdc block/dont_touch.tcl block/place_groups.tcl block/cts.tcl flow/openroad/place_outputs.tcl
+
+block: views synth
+	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
+	@$(call timed,blocks,$(MAKE) --no-print-directory -j2 block-custom block-kit)
+
+block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_SOURCES)
+	@rm -rf build/block/$*
+	@mkdir -p build/block/$*
+	@start=$$SECONDS; \
+	env -u MAKEFLAGS -u MFLAGS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/orfs/$*.mk \
+		WORK_HOME=$(CURDIR)/build/block/$* NUM_CORES=1 $(BLOCK_TARGET_$*) > build/block/$*/flow.log 2>&1 \
+		|| { tail -n 20 build/block/$*/flow.log >&2; echo "block $*: the flow failed, log in build/block/$*/flow.log" >&2; exit 1; }; \
+	for log in build/block/$*/logs/sky130hd/clkmon/$*/[0-9]*.log; do \
+		echo "block $*: stage $$(basename $$log .log): $$(sed -n 's/^Elapsed time: \([0-9:.]*\).*/\1/p' $$log | tail -n 1)"; \
+	done; \
+	echo "block $*: flow $$((SECONDS - start)) s"
+	@BLOCK_ODB=$(call block_results,$*)/3_place.odb BLOCK_DEF=build/block/$*/3_place.def BLOCK_VERILOG=build/block/$*/3_place.v \
+		openroad -exit -no_init -threads 1 flow/openroad/place_outputs.tcl > build/block/$*/place_outputs.log 2>&1 \
+		|| { tail -n 20 build/block/$*/place_outputs.log >&2; echo "block $*: no placement DEF or netlist" >&2; exit 1; }
 
 connectivity: synth
 	@$(call timed,connectivity,$(foreach build,$(BUILDS),$(TCLSH) block/check_connectivity.tcl build/synth/$(build)/clkmon.v &&) true)

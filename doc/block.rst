@@ -267,12 +267,12 @@ must agree with Yosys's own stat to 0.01 um2. A site is 0.46 by 2.72 um
 ===========  =================  ========
 figure       synthesised glue   estimate
 ===========  =================  ========
-cells        129
+cells        130
 flip-flops   34                 29
 latches      12                 12
 clock gates  1
-area         1530.218 um2
-sites        1223               ~1000
+area         1533.971 um2
+sites        1226               ~1000
 ===========  =================  ========
 
 The 29 flip-flops of the estimate are the 7 of the phase counter, 2 of the

@@ -28,6 +28,8 @@ foreach pattern $::env(SYNTH_DONT_USE) {
 }
 yosys dfflibmap {*}$cells
 yosys abc {*}$cells
+# constants from one tie cell, which the router can reach
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean -purge
 yosys check -assert
 

@@ -1,0 +1,12 @@
+# clkmon with the custom cells
+BLOCK_BUILD = custom
+include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
+
+OUR_CELLS = dco_inv_1 dco_tinv_1 dco_nand2b_1 tdc_buf_1 tdc_dff_1
+export ADDITIONAL_LEFS = $(foreach cell,$(OUR_CELLS),$(BLOCK_ROOT)/lef/$(cell).lef)
+export ADDITIONAL_GDS = $(foreach cell,$(OUR_CELLS),$(BLOCK_ROOT)/build/gds/$(cell).gds)
+export ADDITIONAL_LIBS = $(BLOCK_ROOT)/lib/thorn_tick__tt_025C_1v80.lib
+BLOCK_TT_LIBS = $(BLOCK_ROOT)/lib/thorn_tick__tt_025C_1v80.lib
+BLOCK_SS_LIBS = $(BLOCK_ROOT)/lib/thorn_tick__ss_100C_1v60.lib
+# the resizer and the clock tree never put our cells in the glue
+export DONT_USE_CELLS += $(OUR_CELLS)
