@@ -1,7 +1,9 @@
 # Structural core kept as written (PRE_FLOORPLAN_TCL), before the floorplan's dead-logic removal.
 # global_connect skips dont_touch instances, so the supplies are connected first. Every core
 # instance is dont_touch, and so is every net that joins core instances only, the stop net and
-# the DCO/2 net. The stop buffer is marked here and freed before the clock tree (block/cts.tcl),
+# the DCO/2 net with its two glue loads. The dco_out buffer's output net is kept too, because a
+# port buffer there would leave dco_out behind a cell that the DCO/2 check does not expect. The
+# stop buffer is marked here and freed before the clock tree (block/cts.tcl),
 # whose ref_clk tree must drive its input.
 
 add_global_connection -net VDD -inst_pattern {.*} -pin_pattern {^VPWR$} -power
@@ -62,11 +64,20 @@ foreach net [[ord::get_db_block] getNets] {
     }
 }
 
-foreach {name pin} {core/stop_buf X core/div2 Q} {
+foreach {name pin} {core/stop_buf X core/div2 Q dco_out_buf X} {
     set net [core_keep::net_of $name $pin]
     if {![$net isDoNotTouch]} {
         $net setDoNotTouch 1
         incr core_keep::nets
     }
 }
-puts "dont_touch: $core_keep::insts core instances and $core_keep::nets nets"
+
+# loads of DCO/2: the dco_out buffer and the divide-by-4
+foreach iterm [[core_keep::net_of core/div2 Q] getITerms] {
+    set inst [$iterm getInst]
+    if {![$inst isDoNotTouch]} {
+        $inst setDoNotTouch 1
+        incr core_keep::insts
+    }
+}
+puts "dont_touch: $core_keep::insts instances and $core_keep::nets nets"
