@@ -39,7 +39,7 @@ PINS_SOURCES := flow/openroad/pin_access.tcl flow/openroad/row_cells.tcl char/co
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit timing test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 # the sweep reports feed the divider through a pattern rule, which would make them intermediate
 .SECONDARY: $(SWEEPS)
@@ -156,11 +156,16 @@ build/synth/kit/clkmon.v: $(SYNTH_SOURCES)
 BLOCK_TARGET_custom := finish
 BLOCK_TARGET_kit := place
 block_results = build/block/$(1)/results/sky130hd/clkmon/$(1)
-BLOCK_SOURCES := flow/orfs/common.mk block/clkmon.sdc block/dont_touch.tcl block/place_groups.tcl block/cts.tcl flow/openroad/place_outputs.tcl
+BLOCK_SOURCES := flow/orfs/common.mk block/clkmon.sdc block/dont_touch.tcl block/place_groups.tcl block/cts.tcl block/timing.tcl flow/openroad/place_outputs.tcl
 
-block: views synth
+block: build/block/done
+
+# our LEFs are committed and our GDS comes with each built LEF
+build/block/done: $(foreach cell,$(LIB_CELLS),build/lef/$(cell).lef) $(SYNTH) flow/orfs/custom.mk flow/orfs/kit.mk $(BLOCK_SOURCES) $(wildcard lef/*.lef lib/*.lib)
 	@test -n "$(FLOW_HOME)" || { echo "block: FLOW_HOME is not set" >&2; exit 1; }
+	@rm -f $@
 	@$(call timed,blocks,$(MAKE) --no-print-directory -j2 block-custom block-kit)
+	@touch $@
 
 block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_SOURCES)
 	@rm -rf build/block/$*
@@ -170,12 +175,18 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 		WORK_HOME=$(CURDIR)/build/block/$* NUM_CORES=1 $(BLOCK_TARGET_$*) > build/block/$*/flow.log 2>&1 \
 		|| { tail -n 20 build/block/$*/flow.log >&2; echo "block $*: the flow failed, log in build/block/$*/flow.log" >&2; exit 1; }; \
 	for log in build/block/$*/logs/sky130hd/clkmon/$*/[0-9]*.log; do \
-		echo "block $*: stage $$(basename $$log .log): $$(sed -n 's/^Elapsed time: \([0-9:.]*\).*/\1/p' $$log | tail -n 1)"; \
+		elapsed=$$(sed -n 's/^Elapsed time: \([0-9:.]*\).*/\1/p' $$log | tail -n 1); \
+		test -n "$$elapsed" || { echo "block $*: no elapsed time in $$log" >&2; exit 1; }; \
+		echo "block $*: stage $$(basename $$log .log): $$elapsed"; \
 	done; \
 	echo "block $*: flow $$((SECONDS - start)) s"
 	@BLOCK_ODB=$(call block_results,$*)/3_place.odb BLOCK_DEF=build/block/$*/3_place.def BLOCK_VERILOG=build/block/$*/3_place.v \
 		openroad -exit -no_init -threads 1 flow/openroad/place_outputs.tcl > build/block/$*/place_outputs.log 2>&1 \
 		|| { tail -n 20 build/block/$*/place_outputs.log >&2; echo "block $*: no placement DEF or netlist" >&2; exit 1; }
+
+# worst slacks of the routed custom block at both corners
+timing: build/block/done
+	@$(TCLSH) block/check_timing.tcl build/block/custom/reports/sky130hd/clkmon/custom/timing.txt "tt ss" "ref_clk dco_div8"
 
 connectivity: synth
 	@$(call timed,connectivity,$(foreach build,$(BUILDS),$(TCLSH) block/check_connectivity.tcl build/synth/$(build)/clkmon.v &&) true)
@@ -205,9 +216,9 @@ refresh: views lib reports
 	cp $(VERILOG) verilog/
 	cp build/reports/kit_comparison.md reports/
 
-test: unit connectivity signoff
+test: unit connectivity timing signoff
 
-unit: views lib sweep divider line pins mtbf synth
+unit: views lib sweep divider line pins mtbf synth block
 	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
 signoff: views lib

@@ -20,6 +20,8 @@ export CORE_AREA = 5.52 5.44 138.92 43.52
 export PRE_FLOORPLAN_TCL = $(BLOCK_ROOT)/block/dont_touch.tcl
 export POST_TAPCELL_TCL = $(BLOCK_ROOT)/block/place_groups.tcl
 export PRE_CTS_TCL = $(BLOCK_ROOT)/block/cts.tcl
+# worst slack of each clock at each corner, after extraction
+export POST_FINAL_REPORT_TCL = $(BLOCK_ROOT)/block/timing.tcl
 
 # clock trees from ref_clk's port net and DCO/8 only
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets {ref_clk dco_div8}

@@ -1,0 +1,31 @@
+# Worst slack of each clock domain at each corner, on the routed block with its extracted
+# parasitics (POST_FINAL_REPORT_TCL); block/check_timing.tcl judges the file
+set timing_file [file join $::env(REPORTS_DIR) timing.txt]
+set out [open $timing_file w]
+puts $out "# worst slack (ns) of each path group on the routed block, by corner; written by block/timing.tcl"
+set groups [lmap clock [all_clocks] { get_name $clock }]
+lappend groups asynchronous
+if {![info exists ::env(CORNERS)] || [llength $::env(CORNERS)] == 0} {
+    error "timing: CORNERS is not set"
+}
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        foreach group $groups {
+            set paths [find_timing_paths -path_delay $delay -corner $corner -group_path_count 1 \
+                -path_group $group]
+            set name $check
+            if {$group eq "asynchronous"} {
+                set name [dict get {setup recovery hold removal} $check]
+            }
+            if {[llength $paths] == 0} {
+                puts $out "$corner $group $name none"
+                continue
+            }
+            set path [lindex $paths 0]
+            puts $out [format "%s %s %s %.3f %s" $corner $group $name [get_property $path slack] \
+                [get_full_name [get_property $path endpoint]]]
+        }
+    }
+}
+close $out
+puts "timing: worst slacks in $timing_file"
