@@ -39,7 +39,7 @@ PINS_SOURCES := flow/openroad/pin_access.tcl flow/openroad/row_cells.tcl char/co
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity connectivity-synth block block-custom block-kit test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 # the sweep reports feed the divider through a pattern rule, which would make them intermediate
 .SECONDARY: $(SWEEPS)
@@ -177,8 +177,16 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 		openroad -exit -no_init -threads 1 flow/openroad/place_outputs.tcl > build/block/$*/place_outputs.log 2>&1 \
 		|| { tail -n 20 build/block/$*/place_outputs.log >&2; echo "block $*: no placement DEF or netlist" >&2; exit 1; }
 
-connectivity: synth
-	@$(call timed,connectivity,$(foreach build,$(BUILDS),$(TCLSH) block/check_connectivity.tcl build/synth/$(build)/clkmon.v &&) true)
+# connectivity and our cell count: the joined netlists alone after make synth, the final netlists too after make block
+FINAL_custom := $(call block_results,custom)/6_final.v
+FINAL_kit := build/block/kit/3_place.v
+netlist_checks = $(TCLSH) block/check_connectivity.tcl $(2) && $(TCLSH) block/count_cells.tcl $(1) $(2)
+
+connectivity-synth: synth
+	@$(call timed,connectivity of the joined netlists,$(foreach build,$(BUILDS),$(call netlist_checks,$(build),build/synth/$(build)/clkmon.v) &&) true)
+
+connectivity: connectivity-synth block
+	@$(call timed,connectivity of the final netlists,$(foreach build,$(BUILDS),$(call netlist_checks,$(build),$(FINAL_$(build))) &&) true)
 
 # kit comparison, from the same characterisation
 reports: lib

@@ -341,10 +341,45 @@ example::
 
 A missing or unreadable netlist, a statement it cannot read (with its line)
 and a missing instance all fail. It reads only structural Verilog: named
-connections, wire and port declarations, assign and concatenations. ``make
-connectivity`` runs it on both joined netlists, and ``make test`` runs that
-target. tests/test_connectivity.py holds a good netlist of each build, in
-hierarchical and flat form, and breaks them one at a time.
+connections, wire and port declarations, assign and concatenations.
+tests/test_connectivity.py holds a good netlist of each build, in hierarchical
+and flat form, and breaks them one at a time.
+
+block/count_cells.tcl checks the same netlists by instance name. It takes the
+build and the netlist (``tclsh block/count_cells.tcl custom NETLIST``), reads
+the core's instances from block/clkmon_core.v and gives each the cell that the
+cell map gives it in that build. Every core instance must be present with that
+cell. In the custom build no other instance may be one of our cells, and in
+the kit build none of our cells may appear at all. The table counts our cells
+anywhere in the netlist but the kit's cells only on the core's instances,
+because the glue and the flow use the same kit cells. Each missing, extra or
+wrongly mapped instance gets a line of its own, for example::
+
+  extra: glue_tap (tdc_buf_1)
+  count: FAIL (1 extra)
+
+``make connectivity-synth`` runs both checks on the two joined netlists and
+needs only ``make synth``. ``make connectivity`` runs that target and ``make
+block``, then both checks on the final netlists: 6_final.v of the custom
+build and 3_place.v of the kit build, which stops after placement. These are
+flat, with names such as ``\core/stage0``, the flow's clock and repair
+buffers and, in 3_place.v, its tap cells, and both checks read them as
+written. ``make test`` runs ``make
+connectivity``, so it runs the flow too. tests/test_count_cells.py breaks the
+joined cases one instance at a time.
+
+A run of ``make connectivity`` passed both checks on all four netlists, with
+every core instance in place:
+
+=========================  =====  ======================================================
+netlist                    cells  our cells found
+=========================  =====  ======================================================
+synthesised, custom        188    55 (dco_inv_1 6, dco_tinv_1 15, dco_nand2b_1 1,
+                                  tdc_buf_1 16, tdc_dff_1 17), all in the core
+synthesised, kit           188    none, the core's 58 instances all on kit cells
+final 6_final.v, custom    221    55, as synthesised
+placed 3_place.v, kit      285    none, as synthesised
+=========================  =====  ======================================================
 
 Planted faults
 --------------

@@ -94,8 +94,10 @@ before the unit tests.
 `make synth` synthesises the block's glue (block/clkmon.v) with Yosys in kit
 cells at tt, for the custom and the kit-only build, and joins it to that
 build's core from the cell map, in build/synth/BUILD/clkmon.v, with the glue's
-figures in build/synth/BUILD/stat.txt. `make connectivity` runs
-block/check_connectivity.tcl on both joined netlists (see the block notes).
+figures in build/synth/BUILD/stat.txt. `make connectivity-synth` runs
+block/check_connectivity.tcl and block/count_cells.tcl on both joined
+netlists, and `make connectivity` runs `make block` and then both checks on
+the final netlists too (see the block notes).
 `make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
 from `flow/magic/ring5.tcl`.
 
