@@ -39,7 +39,7 @@ PINS_SOURCES := flow/openroad/pin_access.tcl flow/openroad/row_cells.tcl char/co
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit timing test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity connectivity-synth block block-custom block-kit timing test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 # the sweep reports feed the divider through a pattern rule, which would make them intermediate
 .SECONDARY: $(SWEEPS)
@@ -152,7 +152,8 @@ build/synth/kit/clkmon.v: $(SYNTH_SOURCES)
 	$(TCLSH) block/synth.tcl kit $(GLUE)
 
 # clkmon through OpenROAD-flow-scripts: the custom build to the end, the kit-only build to placement,
-# side by side, one thread each; every run starts from an empty folder
+# side by side, one thread each; every run starts from an empty folder. The flow's own make is
+# called by name, not as $(MAKE), so that make -n never starts it.
 BLOCK_TARGET_custom := finish
 BLOCK_TARGET_kit := place
 block_results = build/block/$(1)/results/sky130hd/clkmon/$(1)
@@ -171,7 +172,7 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 	@rm -rf build/block/$*
 	@mkdir -p build/block/$*
 	@start=$$SECONDS; \
-	env -u MAKEFLAGS -u MFLAGS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/orfs/$*.mk \
+	env -u MAKEFLAGS -u MFLAGS make -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/orfs/$*.mk \
 		WORK_HOME=$(CURDIR)/build/block/$* NUM_CORES=1 $(BLOCK_TARGET_$*) > build/block/$*/flow.log 2>&1 \
 		|| { tail -n 20 build/block/$*/flow.log >&2; echo "block $*: the flow failed, log in build/block/$*/flow.log" >&2; exit 1; }; \
 	for log in build/block/$*/logs/sky130hd/clkmon/$*/[0-9]*.log; do \
@@ -188,8 +189,16 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 timing: build/block/done
 	@$(TCLSH) block/check_timing.tcl build/block/custom/reports/sky130hd/clkmon/custom/timing.txt "tt ss" "ref_clk dco_div8"
 
-connectivity: synth
-	@$(call timed,connectivity,$(foreach build,$(BUILDS),$(TCLSH) block/check_connectivity.tcl build/synth/$(build)/clkmon.v &&) true)
+# connectivity and our cell count: the joined netlists alone after make synth, the final netlists too after make block
+FINAL_custom := $(call block_results,custom)/6_final.v
+FINAL_kit := build/block/kit/3_place.v
+netlist_checks = $(TCLSH) block/check_connectivity.tcl $(2) && $(TCLSH) block/count_cells.tcl $(1) $(2)
+
+connectivity-synth: synth
+	@$(call timed,connectivity of the joined netlists,$(foreach build,$(BUILDS),$(call netlist_checks,$(build),build/synth/$(build)/clkmon.v) &&) true)
+
+connectivity: connectivity-synth block
+	@$(call timed,connectivity of the final netlists,$(foreach build,$(BUILDS),$(call netlist_checks,$(build),$(FINAL_$(build))) &&) true)
 
 # kit comparison, from the same characterisation
 reports: lib
