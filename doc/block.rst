@@ -401,3 +401,109 @@ one TDC tap removed         block_tdc_tap.patch       core/tap_buf9: tap core/ta
 
 The swap is on trim_b2_s3_0, the cut leaves stage3's input on a net of its
 own, and the removed tap is sampler9's D, left unconnected.
+
+Place and route
+---------------
+
+Both builds go through OpenROAD-flow-scripts on the sky130hd platform with
+the same die (144.44 by 48.96 um) and core (133.4 by 38.08 um, 290 sites by
+14 rows). ``make block`` runs them side by side, one thread each, from empty
+folders under build/block/BUILD/: the custom build to the end and the
+kit-only build to placement (3_place). It prints the time of every flow
+stage and writes 3_place.def and 3_place.v of each build for the area report
+and the netlist checks. The configurations are flow/orfs/custom.mk and
+flow/orfs/kit.mk, which share flow/orfs/common.mk.
+
+=======================  ===================================================================
+variable or hook         why
+=======================  ===================================================================
+SYNTH_NETLIST_FILES      the joined netlist of ``make synth``, so the flow's Yosys never sees
+                         the core, whose trim inverters drive the stage nodes
+ADDITIONAL_LEFS, _GDS,   our LEF, GDS and tt Liberty, in the custom build only
+_LIBS
+DONT_USE_CELLS           our five cells, so the resizer never puts one in the glue
+DIE_AREA, CORE_AREA      one fixed core for both builds, wide enough for the kit-only TDC row
+CORNERS, TT_LIB_FILES,   every timing step sees tt and ss (ss_100C_1v60), kit Liberty and
+SS_LIB_FILES             ours at the same corner
+PRE_FLOORPLAN_TCL        block/dont_touch.tcl: supplies connected, then the core marked
+                         dont_touch before the dead-logic removal
+POST_TAPCELL_TCL         block/place_groups.tcl: the DCO and TDC groups placed and fixed
+                         before global placement
+PRE_CTS_TCL              block/cts.tcl: the stop buffer freed for the ref_clk tree
+CTS_ARGS                 ``-clk_nets {ref_clk dco_div8}``, so no tree is built on DCO/2 or
+                         on the stop net
+POST_FINAL_REPORT_TCL    block/timing.tcl: worst slack of each clock at each corner
+OR_SEED                  1, the flow's only seed
+=======================  ===================================================================
+
+The flow's global_connect skips dont_touch instances, so block/dont_touch.tcl
+connects VPWR, VPB, VGND and VNB of every instance before it marks anything.
+It marks the 58 core instances, every net that joins core instances only,
+the stop net, the DCO/2 net with its two glue loads (dco_out_buf and the
+divide-by-4) and dco_out_buf's output. Without the last one the flow puts a
+port buffer between dco_out_buf and dco_out. The stop buffer is marked too and
+freed again before the clock tree, because the ref_clk tree must drive its
+input. The floorplan log then reports ``Removed 0 unused instances``.
+
+block/place_groups.tcl places each group as two abutted rows and fixes every
+instance (FIRM). The TDC group holds the start mux and 16 slots of one pitch,
+the sampling flip-flop's width plus one site (14 sites custom, 17 kit). Each
+slot has its buffer in the upper row above its flip-flop in the lower one, a
+tap column in every fourth slot, and the stop buffer sits in the free space of
+slot 7. The DCO group holds stages 0 to 2 with their trim inverters in its
+upper row and stages 3 and 4, dco_buf, div2_fb and div2 in its lower row.
+The kit's taps inside a group's rows are removed and the group carries its
+own, at most 60 sites apart, as the kit's checkerboard of 14 um leaves them.
+The glue is placed around the groups and fills the free sites of the buffer
+row.
+
+Constraints
+~~~~~~~~~~~
+
+block/clkmon.sdc declares ref_clk at 10 ns (100 MHz) and DCO/8 at 4 ns on the
+divide-by-4 flip-flop's output. The fastest code gives 1.65 GHz at tt, so
+4 ns holds DCO/8 at 1.2 times that, the margin of the divider bench. The
+clock uncertainty is 0.1 ns.
+
+=============================  ==============================================================
+exception                      reason
+=============================  ==============================================================
+ref_clk and DCO/8              no common phase. The window flag enters DCO/8 through its
+asynchronous                   two flip-flops, and the count leaves it through latches that
+                               open only after the settle phase.
+tdc_start, sampler D pins      the line is driven by tdc_start or the DCO at any time
+dco_en, dco_trim, tdc_sel      static while a measurement runs
+rst_n                          asserted at once. Its release reaches the ref_clk logic
+                               through two flip-flops, and the dividers and synchroniser
+                               only take another phase from it.
+freq_count, dco_out            freq_count holds for all but the hold cycle of each
+                               73-cycle measurement. dco_out is DCO/2 for the pad.
+=============================  ==============================================================
+
+The ripple counter's stages after the first are clocked by the previous
+stage and the freq_count latches by the hold flag, so timing sees them as
+unclocked. The settle phase gives them six ref_clk cycles, which the RTL
+settle test holds at the ss clock-to-Q.
+
+Timing
+~~~~~~
+
+block/timing.tcl runs in the flow's final report, on the routed block with
+the parasitics that OpenRCX extracts, and writes the worst slack of each
+path group at each corner. ``make timing`` judges it with
+block/check_timing.tcl, which fails a negative slack, a clock with no path
+at a corner and an unreadable line. The run of ``make block timing`` at
+commit d2615e4 gave, in ns:
+
+======  ============  =====  =====  ==============================
+corner  group         setup  hold   worst endpoints
+======  ============  =====  =====  ==============================
+tt      ref_clk       6.522  0.253  tdc_code[0], rst_n release
+tt      dco_div8      3.269  0.272  count_gate GATE, window_sync
+tt      asynchronous  9.200  0.173  recovery and removal
+ss      ref_clk       5.424  0.621  tdc_code[0], rst_n release
+ss      dco_div8      2.611  0.654  count_gate GATE, window_sync
+ss      asynchronous  8.645  0.296  recovery and removal
+======  ============  =====  =====  ==============================
+
+Both clock domains meet setup and hold at both corners.

@@ -5,14 +5,15 @@ These tables list the findings of the first two rounds of *Design review of
 the clock monitor cell plan* (1 to 13, then 14 to 18), how *Clock monitor
 cells for SKY130: architecture* answers each one, and the test or step of
 the plan's order of work that covers it. The third round (findings 19 to 22)
-is entered with the routed block in step 5.
+looked at the routed block of step 5.
 
 The DCO's three row cells, the reference ring dco_ring5, the TDC buffer
 tdc_buf_1 with its line bench, the flip-flop tdc_dff_1, the characteriser
 with its sequential part, the trim sweep, the divider bench, the pin-access
 check, the block's logic with its RTL tests, synthesis and connectivity
-check, and the sign-off configuration are built so far, so most other tests
-are named by the step that will build them.
+check, the routed custom block and the placed kit-only block, and the
+sign-off configuration are built so far, so most other tests are named by
+the step that will build them.
 
 Findings of the design review
 -----------------------------
@@ -63,8 +64,14 @@ Findings of the design review
        list with all five of our cells in the custom build and stops if any
        glue instance is not a kit cell, in either build (tests/test_synth.py
        plants a glue cell of ours). Without the list abc put 14 dco_inv_1
-       and 2 dco_nand2b_1 into the glue. The count of each custom cell in
-       the synthesised and final netlists comes with the routed block.
+       and 2 dco_nand2b_1 into the glue. Final half built in step 5:
+       flow/orfs/custom.mk puts our cells in DONT_USE_CELLS and
+       flow/orfs/kit.mk sets no ``ADDITIONAL_`` variable, and
+       block/count_cells.tcl, run by ``make connectivity``, finds exactly
+       the core's 55 instances of our cells in the synthesised and final
+       netlists of the custom build and none in either netlist of the
+       kit-only build (tests/test_count_cells.py fails a missing instance,
+       an extra one and a missing netlist).
    * - 4
      - The block at step 5 needs dco_inv_2, which is only drawn at step 8,
        and the second-set cells would have no place in clkmon, so the routed
@@ -72,7 +79,11 @@ Findings of the design review
      - medium
      - Each cell has a role in clkmon and joins it when drawn. dco_inv_1
        buffers the DCO output until dco_inv_2 exists.
-     - Steps 5 and 8, with the sign-off's routed check after each.
+     - Step 5 half built: clkmon uses the five drawn row cells, with
+       dco_inv_1 as the output buffer, and ``signoff run signoff/cells.toml
+       --only routed`` passes on the routed custom block (every row cell as
+       now drawn, Magic and KLayout DRC, LVS). Step 8 repeats it with the
+       second set.
    * - 5
      - ngspice has no nfet_01v8 model bin below 0.42 um, and netgen with the
        kit's setup keeps special_nfet_01v8 apart from nfet_01v8.
@@ -258,6 +269,73 @@ to 18.
        25% of tdc_buf_1's Liberty delay at the measured slew and load (0.934
        rising and 0.976 falling at tt, 0.930 and 1.000 at ss).
 
+Third round of the design review
+--------------------------------
+
+The third round of *Design review of the clock monitor cell plan* looked at
+the routed block and its benches (steps 5 to 7) and added findings 19 to 22.
+Finding 20's bench half and the benches of the other rows come with steps 6
+and 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or step
+   * - 19
+     - A kit ring with tristate inverters beside the stage gates fails the
+       flow's synthesis (several drivers on one net), and its dead-logic
+       removal deletes the stage inverters on those nodes. A cut stage made
+       Yosys delete stages 0 to 2, and a cell with inputs only was deleted
+       too.
+     - high
+     - The DCO, TDC line and divide-by-2 are a structural module of keep
+       instances that Yosys sees as a black box. The joined netlist enters
+       through SYNTH_NETLIST_FILES, and dont_touch is set before the
+       floorplan's dead-logic removal.
+     - Built in step 5: block/dont_touch.tcl runs as PRE_FLOORPLAN_TCL,
+       connects the supplies, then marks the 58 core instances, and the
+       floorplan log of ``make block`` reports ``Removed 0 unused
+       instances``. block/count_cells.tcl finds every core instance by name
+       in the synthesised and final netlists of both builds, and the
+       sign-off's routed check passes on the custom block.
+   * - 20
+     - With the stop buffer and the samplers dont_touch the clock tree step
+       stops, and with neither dont_touch the 16 CLK pins end on kit clock
+       buffers outside the TDC group, so no bench sees the stop skew.
+     - high
+     - Trees only from the named roots. The stop buffer's input stays free,
+       and the stop net and the 16 samplers are dont_touch.
+     - Netlist half built in step 5: CTS_ARGS roots the trees at ref_clk
+       and dco_div8, block/cts.tcl frees the stop buffer before the tree
+       step, and the tree step treats the stop buffer as one sink of the
+       ref_clk tree. block/check_connectivity.tcl holds the stop net to the
+       stop buffer's output and the 16 CLK pins in the final netlist. The
+       TDC bench comes with step 7.
+   * - 21
+     - The glue dwarfs the cells' saving, and the core-area ratio lies 1.2
+       to 2.0% from the cell-area ratio at every utilisation tried, so a 1%
+       second method on core area fails.
+     - medium
+     - The cells' saving is the core's summed cell area in both builds. The
+       block figure is the summed placed cell area from DEF and LEF, with
+       taps apart, on one fixed core area, and its second method is the
+       flow's design-area report.
+     - Built in step 5: block/area_report.tcl writes reports/area.md, and
+       tests/test_area_report.py holds the second method to 1%.
+   * - 22
+     - Two flows of about twice gcd's size need at least 13.5 minutes
+       against the 8 minutes budgeted.
+     - medium
+     - The kit-only block stops after placement and runs beside the custom
+       flow, with a 10-minute budget, and CI prints each flow stage's time.
+     - Built in step 5: ``make block`` runs both builds side by side, one
+       thread each, and prints every stage's time.
+
 Found while building
 --------------------
 
@@ -314,7 +392,8 @@ Once dco_inv_1, dco_tinv_1, dco_nand2b_1 and tdc_dff_1 were drawn and
 characterised, the plan of the routed block and its benches was read again,
 now with a gated counter in place of the Gray counter, and the cases were
 tried with ngspice on the extracted cells and with OpenROAD's clock tree step
-on kit stand-ins. None of these is built yet.
+on kit stand-ins. Findings 24 and 25 are built with the routed block, and
+the others are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -332,12 +411,14 @@ on kit stand-ins. None of these is built yet.
      - high
      - Clock trees only from ref_clk and DCO/8; the divide-by-2 and its
        feedback inverter are dont_touch.
-     - Netlist half built in step 5: block/check_connectivity.tcl holds the
-       DCO/2 net of both synthesised netlists to the divider's Q, the
-       inverter's A, the next divider's CLK and dco_out_buf's A, and
-       tests/test_connectivity.py fails an extra load on it. The same check
-       of the final netlist and the clock tree's roots come with the routed
-       block.
+     - Built in step 5: block/check_connectivity.tcl holds the DCO/2 net
+       to the divider's Q, the inverter's A, the next divider's CLK and
+       dco_out_buf's A in both synthesised netlists and, through ``make
+       connectivity``, in the custom block's final netlist and the kit-only
+       block's placed one. tests/test_connectivity.py fails an extra load on
+       it. CTS_ARGS names ref_clk and dco_div8 as the only roots, the clock
+       tree step reports only those nets, and block/dont_touch.tcl keeps the
+       divide-by-2, its inverter and the DCO/2 net with its loads.
    * - 25
      - The custom block taken to the end against the kit-only block stopped
        at placement: the clock tree adds about 60 sites to the custom side
@@ -346,8 +427,9 @@ on kit stand-ins. None of these is built yet.
      - At every landing both block figures come from placement; the final
        results are compared only at a release, with the kit-only block
        routed too.
-     - Comes with the routed block: the area report refuses inputs from two
-       stages, tested in both orders.
+     - Built in step 5: reports/area.md takes both builds from 3_place,
+       and tests/test_area_report.py fails inputs from two stages in both
+       orders.
    * - 26
      - tdc_dff_1 decides a rising D about 47 ps after CLK and a falling D
        about 17 ps before it at tt, 1.1 to 1.3 LSB apart, so with the DCO as
