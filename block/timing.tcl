@@ -28,4 +28,18 @@ foreach corner $::env(CORNERS) {
     }
 }
 close $out
-puts "timing: worst slacks in $timing_file"
+
+# the worst paths in full, for the hand check of one arc
+set paths_file [file join $::env(REPORTS_DIR) timing_paths.txt]
+file delete $paths_file
+foreach corner $::env(CORNERS) {
+    foreach delay {max min} {
+        foreach group $groups {
+            sta::redirect_file_append_begin $paths_file
+            report_checks -path_delay $delay -corner $corner -group_path_count 1 -path_group $group \
+                -fields {slew cap input_pins} -digits 4
+            sta::redirect_file_end
+        }
+    }
+}
+puts "timing: worst slacks in $timing_file, paths in $paths_file"
