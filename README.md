@@ -29,6 +29,11 @@ of the DCO core schematic at both corners, and the divide-by-2 follows 1.2
 times the fastest code at both corners. A two-flip-flop synchroniser of the
 kit's dfxtp_1 for the window flag has a metastability time constant of 72 ps
 at tt and 167 ps at ss on the extracted netlist (see the synchroniser notes).
+The clock monitor block is routed with the cells by OpenROAD-flow-scripts,
+passes the sign-off's routed check (every row cell as drawn, DRC and LVS) and
+meets setup and hold in both clock domains at tt and ss. The kit-only block
+is placed on the same core for the area comparison in
+[reports/area.md](reports/area.md).
 
 The cell frame is described in [doc/template.rst](doc/template.rst), the
 cells and the ring in [doc/cells.rst](doc/cells.rst), the trim sweep in
@@ -37,15 +42,16 @@ cells and the ring in [doc/cells.rst](doc/cells.rst), the trim sweep in
 [doc/tdc_line.rst](doc/tdc_line.rst), the window flag synchroniser in
 [doc/mtbf.rst](doc/mtbf.rst), the characteriser in
 [doc/characterisation.rst](doc/characterisation.rst), the clock monitor
-block's logic, cell map, synthesis and connectivity check in
+block's logic, cell map, synthesis, connectivity check, place and route and
+area in
 [doc/block.rst](doc/block.rst), and the review of the plan in
 [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
 ```
-make          # every view: Magic and xschem views, make lib, the trim sweep, the divider and TDC line benches, the kit comparison report and make synth
-make test     # our own unit tests, the connectivity check of both builds, then signoff run signoff/cells.toml
+make          # every view: Magic and xschem views, make lib, the trim sweep, the divider and TDC line benches, the kit comparison report, make synth and make block
+make test     # our own unit tests, the netlist checks and timing of both builds, then signoff run signoff/cells.toml
 ```
 
 Both commands need these variables:
@@ -54,7 +60,7 @@ Both commands need these variables:
 |---|---|
 | PDK_ROOT | the folder that holds sky130A |
 | PYTHON_EXE | a Python with the klayout module, for our licon.9 check; `.ci/run` takes python3 when it imports klayout, and otherwise installs klayout from PyPI |
-| FLOW_HOME | the flow folder of OpenROAD-flow-scripts, whose sky130hd platform the pin-access check reads |
+| FLOW_HOME | the flow folder of OpenROAD-flow-scripts, which builds the block and whose sky130hd platform the pin-access check reads; `.ci/run` takes /opt/orfs/flow where it is unset |
 
 On 2 cores `make` takes about 7 minutes from a clean clone and `make test`
 about 8 more (`.ci/run` under `taskset -c 0,1`: 420 s and 488 s).
@@ -98,6 +104,11 @@ figures in build/synth/BUILD/stat.txt. `make connectivity-synth` runs
 block/check_connectivity.tcl and block/count_cells.tcl on both joined
 netlists, and `make connectivity` runs `make block` and then both checks on
 the final netlists too (see the block notes).
+`make block` runs OpenROAD-flow-scripts on both builds side by side, one
+thread each, from empty folders under build/block/BUILD/: the custom build to
+the end, the kit-only build to placement. It prints each flow stage's time.
+`make timing` checks the routed block's worst slacks at tt and ss, and
+`make area` writes reports/area.md from both builds' placement.
 `make ring5` regenerates the committed ring layout `cells/dco_ring5/dco_ring5.mag`
 from `flow/magic/ring5.tcl`.
 
@@ -123,7 +134,7 @@ These are used where they are installed on the machine, with the kit under
 | tclsh 8.6 | the characteriser, the Liberty and Verilog writers, the report, the trim sweep, divider and TDC line scripts, and the block's cell map, synthesis driver and connectivity check |
 | Yosys 0.69 | synthesis of the block's glue (`make synth`) |
 | Icarus Verilog 13 | the block's RTL tests (tests/test_rtl.py), with the kit's functional cell models |
-| OpenROAD | the detailed router's pin access on the sky130hd platform of OpenROAD-flow-scripts (`$FLOW_HOME`) |
+| OpenROAD and OpenROAD-flow-scripts | the block's floorplan, placement, clock trees, routing and timing on the sky130hd platform (`$FLOW_HOME`), and the detailed router's pin access of each cell |
 | KLayout 0.30 | the kit's DRC deck, run by `signoff`, and our licon.9 check (`$PYTHON_EXE`, the Python with the klayout module) |
 | Python 3 and pytest | bench scripts and unit tests |
 
@@ -138,7 +149,8 @@ and netgen. pytest is installed from PyPI by `.ci/run` where it is missing.
 |---|---|
 | cells/CELL/ | CELL.mag, CELL.sch, CELL.sym |
 | lef/, lib/, verilog/ | committed views |
-| block/ | the clock monitor's core netlist and glue RTL, the cell map, the synthesis driver and the connectivity check |
+| block/ | the clock monitor's core netlist and glue RTL, the cell map, the synthesis driver, the SDC, the flow hooks (dont_touch, group placement, timing) and the netlist, timing and area checks |
+| flow/orfs/ | the OpenROAD-flow-scripts configurations of both builds |
 | flow/yosys/ | the Yosys script of the glue synthesis |
 | char/ | the cell list, the Tcl characteriser, the Liberty and Verilog writers and the kit comparison report |
 | reports/ | short generated reports |
