@@ -39,7 +39,7 @@ PINS_SOURCES := flow/openroad/pin_access.tcl flow/openroad/row_cells.tcl char/co
 RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(LIB_CELLS) $(KIT_CELLS),build/char/$(corner)/$(cell)/result.tcl))
 FLIP_FLOP_RESULTS := $(foreach corner,$(CORNERS),$(foreach cell,$(FLIP_FLOPS),build/char/$(corner)/$(cell)/result.tcl))
 
-.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit test unit signoff ring5 refresh clean
+.PHONY: all views lib lib-files sweep divider line mtbf pins reports synth connectivity block block-custom block-kit area test unit signoff ring5 refresh clean
 .DELETE_ON_ERROR:
 # the sweep reports feed the divider through a pattern rule, which would make them intermediate
 .SECONDARY: $(SWEEPS)
@@ -176,6 +176,14 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 	@BLOCK_ODB=$(call block_results,$*)/3_place.odb BLOCK_DEF=build/block/$*/3_place.def BLOCK_VERILOG=build/block/$*/3_place.v \
 		openroad -exit -no_init -threads 1 flow/openroad/place_outputs.tcl > build/block/$*/place_outputs.log 2>&1 \
 		|| { tail -n 20 build/block/$*/place_outputs.log >&2; echo "block $*: no placement DEF or netlist" >&2; exit 1; }
+
+# area of both builds at placement, into the committed reports/area.md:
+# tclsh block/area_report.tcl OUT.md CUSTOM_DEF KIT_DEF CUSTOM_FLOW_LOG KIT_FLOW_LOG CUSTOM_NETLIST KIT_NETLIST
+place_log = build/block/$(1)/logs/sky130hd/clkmon/$(1)/3_5_place_dp.log
+
+area: block
+	$(TCLSH) block/area_report.tcl reports/area.md $(foreach build,$(BUILDS),build/block/$(build)/3_place.def) \
+		$(foreach build,$(BUILDS),$(call place_log,$(build))) $(SYNTH)
 
 connectivity: synth
 	@$(call timed,connectivity,$(foreach build,$(BUILDS),$(TCLSH) block/check_connectivity.tcl build/synth/$(build)/clkmon.v &&) true)

@@ -1,0 +1,19 @@
+// a cut-down structural core, as the joined netlist of make synth holds it
+module clkmon_core (
+    input wire dco_en,
+    input wire trim,
+    input wire tdc_start,
+    input wire ref_clk,
+    output wire sample0
+);
+    wire en_n;
+    wire [1:0] ring;
+    wire tap0;
+
+    (* keep *) sky130_fd_sc_hd__inv_1 en_inv (.A(dco_en), .Y(en_n));
+    (* keep *) sky130_fd_sc_hd__nand2b_1 stage0 (.A_N(en_n), .B(ring[1]), .Y(ring[0]));
+    (* keep *) sky130_fd_sc_hd__inv_2 stage1 (.A(ring[0]), .Y(ring[1]));
+    (* keep *) sky130_fd_sc_hd__einvp_1 trim0 (.A(ring[0]), .TE(trim), .Z(ring[1]));
+    (* keep *) sky130_fd_sc_hd__buf_1 tap_buf0 (.A(tdc_start), .X(tap0));
+    (* keep *) sky130_fd_sc_hd__dfxtp_1 sampler0 (.D(tap0), .CLK(ref_clk), .Q(sample0));
+endmodule
