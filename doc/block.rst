@@ -366,3 +366,109 @@ one TDC tap removed         block_tdc_tap.patch       core/tap_buf9: tap core/ta
 
 The swap is on trim_b2_s3_0, the cut leaves stage3's input on a net of its
 own, and the removed tap is sampler9's D, left unconnected.
+
+Area
+----
+
+We compare the two builds at placement (3_place), where both stop on the same
+fixed core. The custom build goes on through the clock tree, which adds
+buffers to it alone, so a later stage of one build against placement of the
+other would hide the saving. block/area_report.tcl reads each build's placed
+DEF, sums the LEF size of every placed cell and writes reports/area.md::
+
+  tclsh block/area_report.tcl OUT.md CUSTOM_DEF KIT_DEF CUSTOM_FLOW_LOG KIT_FLOW_LOG CUSTOM_NETLIST KIT_NETLIST
+
+``make area`` runs ``make block`` and then the report on both builds'
+3_place.def, the flow's log of the step that wrote 3_place (3_5_place_dp.log)
+and the joined netlists under build/synth/. The report is committed with the
+figures of that run.
+
+The structural core is every instance named ``core/...``, also when the DEF
+escapes it as ``core\/...``. A master of LEF class CORE WELLTAP is a tap (the
+kit's row taps and the groups' own taps are all tapvpwrvgnd_1), CORE SPACER is
+fill or decap, and every other master is a cell. The block figure is the cells
+and taps together. Fill and decap are given apart and left out, because the
+flow leaves them out of its design area too. The core area is summed from the
+DEF's rows of unithd sites (0.46 by 2.72 um, 1.2512 um2). Our LEFs are read
+from lef/ and the kit's from the PDK's sky130_fd_sc_hd.lef, whose sizes are
+those of the flow's merged LEF.
+
+The figures below come from ``make block area`` at commit e42ce03.
+
+=========================================  ==========  ==========  ==========
+figure                                     custom      kit         custom/kit
+=========================================  ==========  ==========  ==========
+structural core, 58 cells (um2)            480.46      545.52      0.881
+structural core (sites)                    384         436
+our 55 cells or their kit cells (um2)      457.94      523.00      0.876
+our 55 cells or their kit cells (sites)    366         418
+block cells without taps (um2)             2202.11     2267.17
+taps                                       80          78
+block cells and taps (um2)                 2302.21     2364.77     0.974
+flow's design area (um2)                   2302        2365
+core area (um2)                            5079.87     5079.87
+utilisation of cells and taps              45.3%       46.6%
+=========================================  ==========  ==========  ==========
+
+The core saves 52 sites. Most of it is in the 17 flip-flops (tdc_dff_1 is 13
+sites wide and dfxtp_1 16), and one more site is in dco_nand2b_1 (4 sites
+against 5). The inverters, trim inverters and TDC buffers are as wide as their
+kit cells, and the core's three kit cells (en_inv, start_mux and stop_buf) are
+the same in both builds. The glue is the same too, so the block ratio is only
+0.974. Both builds' groups carry 17 taps of their own, but the kit build's
+wider TDC group clears two more of the row taps under it (61 against 63), so
+the blocks differ by 50 sites and not 52.
+
+Stage
+~~~~~
+
+A DEF carries no stage of its own, so flow/openroad/place_outputs.tcl adds two
+DESIGN properties to the DEF it writes: ``stage``, the name of the database it
+read (3_place), and ``odb_sha1``, that database's SHA-1. The flow ends each
+step's log with a table that gives the first 20 hex digits of the SHA-1 of the
+database the step wrote. The report refuses two DEFs of different stages, a
+log whose step number is not its DEF's stage number, and a log whose checksum
+is not its DEF's. For example::
+
+  area_report: the custom DEF is at stage 4_cts and the kit DEF at 3_place: both builds must come from one stage
+
+A DEF written before place_outputs.tcl added the properties is refused too,
+and ``make block`` writes it again.
+
+Second methods
+~~~~~~~~~~~~~~
+
+Each build's block figure must lie within 1% of the flow's own design area,
+the last ``Design area N um^2`` line of the same log. The flow rounds it to a
+whole um2, which is 0.02% at this size. The core's LEF sum must lie within 1%
+of the Liberty area of the same instances in the joined netlist of ``make
+synth``, and the DEF's core instances must be exactly those of the netlist,
+with the same cells. The custom build reads the kit's tt Liberty and
+lib/thorn_tick__tt_025C_1v80.lib, the kit build the kit's alone, and
+``-liberty custom|kit PATHS`` puts other files in their place.
+
+============================================  ======  ======
+second method                                 custom  kit
+============================================  ======  ======
+block against the flow's design area          +0.01%  -0.01%
+core LEF against Liberty                      0.00%   0.00%
+============================================  ======  ======
+
+Failures
+~~~~~~~~
+
+Every failure prints one line and exits 1, and the report is deleted, so a
+stale report never stands beside a failed run. The report fails on a missing
+input, a DEF statement it cannot read (with its line), a component count that
+differs from the COMPONENTS line, an unplaced component, a master that no LEF
+holds, a DEF without the stage properties, a log without the design-area line
+or the checksum table, and on two builds with different stages, design names,
+die areas, core rows or core instances. Rows with the same area at another
+place count as another core.
+
+tests/test_area_report.py runs a small pair from tests/cases/area/ with six
+core cells, 17 dfrtp_1 and fill (377 against 381 sites of cells and taps), and
+breaks it one way at a time. The limit cases put the design area just inside
+and just outside 1% on both sides, and move tdc_dff_1's Liberty area the same
+way. Two ``built`` tests run the report on build/ and check that the committed
+reports/area.md is what it writes.

@@ -1,5 +1,4 @@
 import pathlib
-import re
 import subprocess
 
 import pytest
@@ -14,7 +13,6 @@ KIT_LIBERTY = "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v
 # custom 377 sites and kit 381 sites of cells and taps
 CUSTOM_BLOCK = 377 * 1.2512
 KIT_BLOCK = 381 * 1.2512
-
 
 NAMES = {"def": "{}.def", "log": "{}_log.txt", "v": "{}.v"}
 
@@ -242,6 +240,14 @@ def test_missing_checksum_line(tmp_path):
             f"{log} has no line with the checksum of the database it wrote")
 
 
+@pytest.fixture
+def pdk_root():
+    run = subprocess.run(["tclsh"], input=f"source {ROOT / 'char/common.tcl'}\nputs [char::pdk_root]\n",
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.strip()
+
+
 # tdc_dff_1's Liberty area moved so that the custom core's 38.79 um2 lies just inside or outside 1%
 @pytest.mark.parametrize("area, deviation", [
     ("15.875", "+1.02"), ("15.885", None), ("16.650", None), ("16.660", "-1.01")])
@@ -257,14 +263,6 @@ def test_core_liberty_limit(tmp_path, pdk_root, area, deviation):
     else:
         refused(run, out, f"the custom core's LEF area against its Liberty area: 38.79 um2 against {total:.2f} um2 "
                 f"({deviation}%), over 1%")
-
-
-@pytest.fixture
-def pdk_root():
-    run = subprocess.run(["tclsh"], input=f"source {ROOT / 'char/common.tcl'}\nputs [char::pdk_root]\n",
-                         capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    return run.stdout.strip()
 
 
 def test_core_cell_differs_from_netlist(tmp_path):
@@ -291,13 +289,6 @@ def test_usage(tmp_path):
     run = area_report(tmp_path / "area.md", *inputs()[:5])
     assert run.returncode == 1
     assert run.stderr.startswith("area_report: usage: tclsh block/area_report.tcl")
-
-
-# place_outputs.tcl must mark the DEF it writes, or the report refuses every real DEF
-def test_place_outputs_marks_the_stage():
-    text = (ROOT / "flow/openroad/place_outputs.tcl").read_text()
-    assert 'DESIGN stage STRING \\"$stage\\" ;' in text
-    assert 'DESIGN odb_sha1 STRING \\"$checksum\\" ;' in text
 
 
 def built_inputs():
@@ -329,3 +320,64 @@ def test_committed_report_is_current(tmp_path):
     run = area_report(out, *built_inputs())
     assert run.returncode == 0, run.stderr
     assert out.read_text() == (ROOT / "reports/area.md").read_text(), "reports/area.md is stale: run make area"
+
+
+def lef_masters(*paths):
+    snippet = f"set argv {{}}\nsource {SCRIPT}\n" \
+              f"if {{[catch {{puts [area::read_lefs {{{' '.join(map(str, paths))}}}]}} message]}} {{puts stderr $message; exit 1}}\n"
+    return subprocess.run(["tclsh"], input=snippet, capture_output=True, text=True, cwd=ROOT)
+
+
+def test_lef_sizes_and_classes():
+    run = lef_masters(CASES / "small.lef")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == "area_inv_1 {1.380 2.720 CORE} area_tap_1 {0.460 2.720 {CORE WELLTAP}}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  SIZE 1.380 BY 2.720 ;\n", "", "line 5: MACRO area_inv_1 has no SIZE"),
+    ("END area_tap_1\n", "", "line 19: MACRO area_tap_1 has no END"),
+    ("SIZE 1.380 BY", "SIZE 1,38 BY", "line 8: unparsed SIZE of area_inv_1"),
+])
+def test_garbled_lef(tmp_path, old, new, message):
+    lef = edited(tmp_path, "small.lef", old, new)
+    run = lef_masters(lef)
+    assert run.returncode == 1
+    assert run.stderr.strip() == f"{lef} {message}"
+
+
+def test_lef_with_two_sizes(tmp_path):
+    wider = edited(tmp_path, "small.lef", "SIZE 1.380 BY", "SIZE 1.840 BY")
+    run = lef_masters(CASES / "small.lef", wider)
+    assert run.returncode == 1
+    assert run.stderr.strip() == f"area_inv_1 has two sizes, the second in {wider}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("ROW ROW_1 unithd 5520 8160 FS DO 200 BY 1", "ROW ROW_1 unithddbl 5520 8160 FS DO 200 BY 1",
+     " line 12: a row of site unithddbl, not unithd"),
+    ("ROW ROW_1 unithd 5520 8160 FS DO 200 BY 1 STEP 460 0", "ROW ROW_1 unithd 5520 8160 FS DO 200 BY 2 STEP 460 2720",
+     ": a ROW of 2 rows is not read"),
+    ("DO 200 BY 1 STEP 460 0 ;", "DO 200 BY 1 STEP 920 0 ;", ": a ROW steps 920, not one 0.46 um site"),
+    ("5c3a9e0d2b7f41a68e0c9d3f7a2b1e4c6d8f0a13", "5c3a9e0d2b7f41a68e0c",
+     ': "5c3a9e0d2b7f41a68e0c" is not a SHA-1'),
+    ("- count5 sky130_fd_sc_hd__dfrtp_1", "- count4 sky130_fd_sc_hd__dfrtp_1", " line 32: component count4 appears twice"),
+])
+def test_unread_def_content(tmp_path, old, new, message):
+    custom = edited(tmp_path, "custom.def", old, new)
+    out = tmp_path / "area.md"
+    refused(area_report(out, *inputs(custom_def=custom)), out, f"{custom}{message}")
+
+
+def test_log_step_not_of_the_flow(tmp_path):
+    log = edited(tmp_path, "kit_log.txt", "3_5_place_dp                       1", "place_dp                           1")
+    out = tmp_path / "area.md"
+    refused(area_report(out, *inputs(kit_log=log)), out, f'{log}: "place_dp" is not a step of the flow')
+
+
+# the kit build's inputs given for both builds
+def test_custom_core_without_our_cells(tmp_path):
+    out = tmp_path / "area.md"
+    refused(area_report(out, *inputs(custom_def=CASES / "kit.def", custom_log=CASES / "kit_log.txt",
+                                     custom_v=CASES / "kit.v")), out,
+            "the custom build's structural core holds none of our cells")
