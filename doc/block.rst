@@ -508,6 +508,12 @@ ss      asynchronous  8.645  0.296  recovery and removal
 
 Both clock domains meet setup and hold at both corners.
 
+The same run writes the stop's arrival at the 16 sampling flip-flops
+(stop_skew.txt). The spread is 1.3 ps in both the late (ss) and the early
+(tt) analysis, from sampler7 nearest the stop buffer to sampler15 at the end
+of the row, well under a quarter of the line's 129 ps LSB. The TDC bench will
+simulate the same spine with its wiring.
+
 Area
 ----
 
