@@ -185,9 +185,14 @@ block-custom block-kit: block-%: build/synth/%/clkmon.v flow/orfs/%.mk $(BLOCK_S
 		openroad -exit -no_init -threads 1 flow/openroad/place_outputs.tcl > build/block/$*/place_outputs.log 2>&1 \
 		|| { tail -n 20 build/block/$*/place_outputs.log >&2; echo "block $*: no placement DEF or netlist" >&2; exit 1; }
 
-# worst slacks of the routed custom block at both corners
+# worst slacks of the routed custom block at both corners, and its ss DCO/8 setup path by hand
+TIMING_REPORTS := build/block/custom/reports/sky130hd/clkmon/custom
+SS_LIBS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib lib/thorn_tick__ss_100C_1v60.lib
+
 timing: build/block/done
-	@$(TCLSH) block/check_timing.tcl build/block/custom/reports/sky130hd/clkmon/custom/timing.txt "tt ss" "ref_clk dco_div8"
+	@test -n "$(PDK_ROOT)" || { echo "timing: PDK_ROOT is not set" >&2; exit 1; }
+	@$(TCLSH) block/check_timing.tcl $(TIMING_REPORTS)/timing.txt "tt ss" "ref_clk dco_div8"
+	@$(TCLSH) block/timing_hand.tcl $(TIMING_REPORTS)/timing_paths.txt dco_div8 ss $(SS_LIBS)
 
 # connectivity and our cell count: the joined netlists alone after make synth, the final netlists too after make block
 FINAL_custom := $(call block_results,custom)/6_final.v

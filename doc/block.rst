@@ -507,3 +507,23 @@ ss      asynchronous  8.645  0.296  recovery and removal
 ======  ============  =====  =====  ==============================
 
 Both clock domains meet setup and hold at both corners.
+
+``make timing`` then runs block/timing_hand.tcl on timing_paths.txt. It
+takes the worst ss setup path of DCO/8, looks up the launch flip-flop's
+clock-to-Q and the clock gate's setup in the ss Liberty at the slews and
+load of the report, and recomputes the slack from them and the report's
+clock delays. The report shows no slew at the clock gate's CLK pin, so the
+launch flip-flop's CLK slew (0.054 ns) is used there. Each figure must agree
+within 5% and the slack within 2%, and the report's own terms must add up
+to its slack within 1 ps. The limits leave room for OpenSTA's use of the
+effective load of the extracted net and for the report's four-digit
+rounding, while a swapped edge or table index moves a figure by 8% or more.
+A later run with the same slacks gave, in ns:
+
+============================  ======  =======
+figure                        report  Liberty
+============================  ======  =======
+dfrtp_1 CLK to Q, Q falling   0.7550  0.7552
+dlclkp_1 GATE setup, falling  0.3007  0.2991
+slack                         2.6113  2.6127
+============================  ======  =======
