@@ -163,6 +163,14 @@ def test_swapped_indices_fail(tmp_path):
     assert "FAIL setup (v at ^): recomputed 0.2754 ns" in out
 
 
+def test_unknown_template_variable_fails(tmp_path):
+    path = tmp_path / "timing_paths.txt"
+    path.write_text(FIXTURE.read_text().replace("sky130_fd_sc_hd__dlclkp_1", "dlclkp_load"))
+    status, out = check(path, liberties=[kit_ss(), CASES / "transposed.lib"])
+    assert status == 1
+    assert "template vio_load of fall_constraint has variables" in out
+
+
 def test_wrong_corner_only_fails():
     status, out = check(CASES / "wrong_corner.txt")
     assert status == 1
@@ -235,6 +243,12 @@ def test_capture_cell_without_setup_table_fails(tmp_path):
     status, out = check(path)
     assert status == 1
     assert "has 0 setup_rising arcs from CLK to GATE" in out
+
+
+def test_cell_in_two_liberty_files_fails():
+    status, out = check(FIXTURE, liberties=[kit_ss(), OUR_SS, kit_ss()])
+    assert status == 1
+    assert "cell sky130_fd_sc_hd__dfrtp_1 is in" in out
 
 
 def test_missing_liberty_fails(tmp_path):

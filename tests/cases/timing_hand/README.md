@@ -12,4 +12,5 @@ with one change.
 
 transposed.lib holds the kit's ss setup tables of dlclkp_1 GATE with rows and
 columns exchanged. dlclkp_transposed names the variables in the new order,
-and dlclkp_misread keeps the kit's order.
+dlclkp_misread keeps the kit's order, and dlclkp_load names a load in place of
+the data pin's slew.
