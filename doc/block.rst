@@ -514,6 +514,27 @@ The same run writes the stop's arrival at the 16 sampling flip-flops
 of the row, well under a quarter of the line's 129 ps LSB. The TDC bench will
 simulate the same spine with its wiring.
 
+``make timing`` then runs block/timing_hand.tcl on timing_paths.txt. It
+takes the worst ss setup path of DCO/8, looks up the launch flip-flop's
+clock-to-Q and the clock gate's setup in the ss Liberty at the slews and
+load of the report, and recomputes the slack from them and the report's
+clock delays. The report shows no slew at the clock gate's CLK pin, so the
+launch flip-flop's CLK slew (0.054 ns) is used there. Each figure must agree
+within 5% and the slack within 2%, and the report's own terms must add up
+to its slack within 1 ps. The limits leave room for OpenSTA's use of the
+effective load of the extracted net and for the report's four-digit
+rounding, while a swapped edge or table index moves a figure by 8% or more.
+The run of ``make block timing`` that made the slack table above gave, in
+ns:
+
+============================  ======  =======
+figure                        report  Liberty
+============================  ======  =======
+dfrtp_1 CLK to Q, Q falling   0.7550  0.7552
+dlclkp_1 GATE setup, falling  0.3007  0.2991
+slack                         2.6113  2.6127
+============================  ======  =======
+
 Area
 ----
 
