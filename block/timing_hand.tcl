@@ -270,34 +270,7 @@ proc timing_hand::text {path} {
 
 # the parsed group KIND (NAME) of a Liberty, or {} when it has none
 proc timing_hand::find_group {path kind name} {
-    set text [text $path]
-    set start [string first "$kind (\"$name\")" $text]
-    if {$start < 0} {
-        set start [string first "$kind ($name)" $text]
-    }
-    if {$start < 0} {
-        return {}
-    }
-    set depth 0
-    set open [string first "\{" $text $start]
-    if {$open < 0} {
-        fail "$kind $name of $path has no body"
-    }
-    for {set position $open} {$position < [string length $text]} {incr position} {
-        switch -- [string index $text $position] {
-            "\{" {incr depth}
-            "\}" {
-                incr depth -1
-                if {$depth == 0} {
-                    break
-                }
-            }
-        }
-    }
-    if {$depth != 0} {
-        fail "$kind $name of $path is not closed"
-    }
-    return [lindex [libread::parse [string range $text $start $position]] 0]
+    libread::find_group [text $path] $kind $name $path
 }
 
 # {liberty cell_group} of the one Liberty that holds the cell

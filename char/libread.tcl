@@ -219,17 +219,20 @@ proc libread::bracket {index value} {
 }
 
 # parses this cell only
-proc libread::cell {path cell} {
-    set text [char::read_file $path]
-    set start [string first "cell (\"$cell\")" $text]
+# the parsed group KIND (NAME) of a Liberty's text, or {} when it has none
+proc libread::find_group {text kind name path} {
+    set start [string first "$kind (\"$name\")" $text]
     if {$start < 0} {
-        set start [string first "cell ($cell)" $text]
+        set start [string first "$kind ($name)" $text]
     }
     if {$start < 0} {
-        char::fail "$path has no cell $cell"
+        return {}
     }
     set depth 0
     set open [string first "\{" $text $start]
+    if {$open < 0} {
+        char::fail "$kind $name of $path has no body"
+    }
     for {set position $open} {$position < [string length $text]} {incr position} {
         switch -- [string index $text $position] {
             "\{" {incr depth}
@@ -242,9 +245,17 @@ proc libread::cell {path cell} {
         }
     }
     if {$depth != 0} {
-        char::fail "cell $cell of $path is not closed"
+        char::fail "$kind $name of $path is not closed"
     }
     return [lindex [parse [string range $text $start $position]] 0]
+}
+
+proc libread::cell {path cell} {
+    set group [find_group [char::read_file $path] cell $cell $path]
+    if {$group eq ""} {
+        char::fail "$path has no cell $cell"
+    }
+    return $group
 }
 
 proc libread::library {path} {

@@ -1,32 +1,22 @@
-import functools
 import pathlib
 import subprocess
-import tempfile
 
 import pytest
+
+from block_cases import joined
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/connectivity"
 SCRIPT = ROOT / "block/check_connectivity.tcl"
-CORE = ROOT / "block/clkmon_core.v"
 GOOD = ["custom.v", "kit.v", "custom_flat_slash.v", "kit_flat_dot.v"]
 
 
-@functools.lru_cache(maxsize=None)
 def case_text(case):
     """A case's text. custom.v and kit.v join the cut-down glue of glue.v to block/clkmon_core.v,
     mapped by the cell map for the kit build."""
     if case not in ("custom.v", "kit.v"):
         return (CASES / case).read_text()
-    glue = (CASES / "glue.v").read_text()
-    if case == "custom.v":
-        return glue + CORE.read_text()
-    with tempfile.TemporaryDirectory() as folder:
-        core = pathlib.Path(folder) / "core.v"
-        run = subprocess.run(["tclsh", str(ROOT / "block/cell_map.tcl"), "kit", str(CORE), str(core)],
-                             capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
-        return glue + core.read_text()
+    return joined(str(CASES / "glue.v"), case[:-2])
 
 
 def check(path):

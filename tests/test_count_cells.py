@@ -1,10 +1,10 @@
-import functools
 import pathlib
 import re
 import subprocess
-import tempfile
 
 import pytest
+
+from block_cases import joined
 
 from bench_scripts import build_path, tcl
 
@@ -28,21 +28,12 @@ def core_cells(build):
     return counts
 
 
-@functools.lru_cache(maxsize=None)
 def case_text(case):
     """custom.v and kit.v join glue.v to block/clkmon_core.v, mapped by the cell map for the kit
     build; the flat netlists are those of the connectivity cases."""
     if case not in ("custom.v", "kit.v"):
         return (FLAT / case).read_text()
-    glue = (CASES / "glue.v").read_text()
-    if case == "custom.v":
-        return glue + CORE.read_text()
-    with tempfile.TemporaryDirectory() as folder:
-        core = pathlib.Path(folder) / "core.v"
-        run = subprocess.run(["tclsh", str(ROOT / "block/cell_map.tcl"), "kit", str(CORE), str(core)],
-                             capture_output=True, text=True)
-        assert run.returncode == 0, run.stderr
-        return glue + core.read_text()
+    return joined(str(CASES / "glue.v"), case[:-2])
 
 
 def count(build, path):
