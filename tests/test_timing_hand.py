@@ -12,7 +12,6 @@ CASES = ROOT / "tests/cases/timing_hand"
 FIXTURE = ROOT / "tests/fixtures/timing_hand/timing_paths.txt"
 OUR_SS = ROOT / "lib/thorn_tick__ss_100C_1v60.lib"
 OUR_TT = ROOT / "lib/thorn_tick__tt_025C_1v80.lib"
-KIT_TT = pathlib.Path("/opt/orfs/flow/platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
 
 # the ss dco_div8 setup path of the fixture
 CLOCK_TO_OUTPUT = 0.7550
@@ -22,6 +21,10 @@ LAUNCH_LATENCY = 0.7409
 CAPTURE_LATENCY = 0.5081
 UNCERTAINTY = 0.1
 WIRE = 0.0002
+
+
+def kit_tt():
+    return pathlib.Path(os.environ["FLOW_HOME"]) / "platforms/sky130hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def kit_ss():
@@ -78,7 +81,7 @@ def test_real_path_passes():
 
 
 def test_tt_path_passes():
-    status, out = check(FIXTURE, corner="tt", liberties=[KIT_TT, OUR_TT])
+    status, out = check(FIXTURE, corner="tt", liberties=[kit_tt(), OUR_TT])
     assert status == 0, out
     assert "CLK to Q (^ v)            0.3642    0.3644" in out
 
@@ -187,7 +190,7 @@ def test_two_setup_paths_fail(tmp_path):
 
 
 def test_path_through_a_cell_fails():
-    status, out = check(FIXTURE, group="ref_clk", corner="tt", liberties=[KIT_TT, OUR_TT])
+    status, out = check(FIXTURE, group="ref_clk", corner="tt", liberties=[kit_tt(), OUR_TT])
     assert status == 1
     assert "driving the endpoint tdc_code[0] directly" in out
 
