@@ -404,4 +404,5 @@ ring stops and osc_out rests at 1.8 V.
 tests/faults/tinv_swap.patch trades the A and EN labels of dco_tinv_1, so the
 port named A lands on the enable poly and the port named EN on the data poly.
 The layout stays clean in DRC, and the sign-off's LVS of dco_tinv_1 fails on
-it. The same fault planted in the block's RTL comes with the block.
+it. The same fault planted in the block's RTL (fault tinv_swap_rtl) is caught
+by the block's connectivity check (see the block notes).
