@@ -10,9 +10,9 @@ create_clock -name dco_div8 -period 4.0 \
 
 set_clock_uncertainty 0.1 [all_clocks]
 
-# ref_clk and DCO/8 share no phase; the one flag between them, the window, enters DCO/8 through
-# its two-flip-flop synchroniser, and the count leaves it through latches that open only after
-# the settle phase
+# ref_clk and DCO/8 share no phase. The window flag enters DCO/8 through its two-flip-flop
+# synchroniser, clear_n releases the counter only while the clock gate holds its clock low, and
+# the count leaves through latches that open only after the settle phase.
 set_clock_groups -asynchronous -group ref_clk -group dco_div8
 
 # the TDC samples a line that tdc_start or the DCO drives at any time

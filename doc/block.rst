@@ -469,8 +469,9 @@ clock uncertainty is 0.1 ns.
 exception                      reason
 =============================  ==============================================================
 ref_clk and DCO/8              no common phase. The window flag enters DCO/8 through its
-asynchronous                   two flip-flops, and the count leaves it through latches that
-                               open only after the settle phase.
+asynchronous                   two flip-flops, clear_n releases the counter only while the
+                               clock gate holds its clock low, and the count leaves through
+                               latches that open only after the settle phase.
 tdc_start, sampler D pins      the line is driven by tdc_start or the DCO at any time
 dco_en, dco_trim, tdc_sel      static while a measurement runs
 rst_n                          asserted at once. Its release reaches the ref_clk logic
