@@ -559,6 +559,10 @@ proc netlist::walk {modules name prefix depth} {
             }
             dict set pins $pin $keys
         }
+        # an escaped top-level name such as \core/stage0 can meet a path through the hierarchy
+        if {[dict exists $leaves $path]} {
+            fail_at $line "instance $path is given twice"
+        }
         dict set leaves $path [dict create cell $cell pins $pins line $line]
     }
 }

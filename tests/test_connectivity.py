@@ -77,6 +77,16 @@ def test_garbled_netlist_fails(tmp_path, old, new, message):
     assert lines[-1] == "connectivity: FAIL"
 
 
+def test_escaped_name_meeting_a_hierarchical_path_fails(tmp_path):
+    # a top-level \core/stage2 beside the core's own stage2 would replace it unseen
+    extra = "  dco_inv_1 \\core/stage2  (.A(dco_en), .Y(tdc_sense));\n"
+    path = edited(tmp_path, "custom.v", ("  sky130_fd_sc_hd__buf_2 dco_out_buf (.A(dco_div2), .X(dco_out));\n",
+                                         "  sky130_fd_sc_hd__buf_2 dco_out_buf (.A(dco_div2), .X(dco_out));\n" + extra))
+    code, output = check(path)
+    assert code == 1
+    assert "instance core/stage2 is given twice" in output.splitlines()[0], output
+
+
 def test_empty_netlist_fails(tmp_path):
     path = tmp_path / "empty.v"
     path.write_text("// nothing\n")
