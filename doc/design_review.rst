@@ -334,7 +334,9 @@ and 7.
      - The kit-only block stops after placement and runs beside the custom
        flow, with a 10-minute budget, and CI prints each flow stage's time.
      - Built in step 5: ``make block`` runs both builds side by side, one
-       thread each, and prints every stage's time.
+       thread each, and prints every stage's time. In ``.ci/run`` on 2 cores
+       the step took 149 s against its 10 minutes, and the whole run 19 min
+       39 s.
 
 Found while building
 --------------------

@@ -62,8 +62,8 @@ Both commands need these variables:
 | PYTHON_EXE | a Python with the klayout module, for our licon.9 check; `.ci/run` takes python3 when it imports klayout, and otherwise installs klayout from PyPI |
 | FLOW_HOME | the flow folder of OpenROAD-flow-scripts, which builds the block and whose sky130hd platform the pin-access check reads; `.ci/run` takes /opt/orfs/flow where it is unset |
 
-On 2 cores `make` takes about 7 minutes from a clean clone and `make test`
-about 8 more (`.ci/run` under `taskset -c 0,1`: 420 s and 488 s).
+On 2 cores `make` takes about 10 minutes from a clean clone and `make test`
+about 10 more (`.ci/run` under `taskset -c 0,1`: 566 s and 611 s).
 `signoff run signoff/cells.toml --only CHECK` judges what is in build/ and
 builds nothing, so after an edit of any source `make` comes first.
 `python3 -m pytest -m "not built" tests` runs the unit tests that need no
