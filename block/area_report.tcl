@@ -26,39 +26,12 @@ proc area::lef_paths {} {
 proc area::read_lefs {paths} {
     set masters {}
     foreach path $paths {
-        set text [char::read_file $path "cannot read the LEF $path"]
-        set macro ""
-        set number 0
-        foreach line [split $text \n] {
-            incr number
-            if {$macro eq ""} {
-                if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
-                    set class ""
-                    set size ""
-                    set start $number
-                }
-                continue
+        dict for {macro record} [netlist::lef_macros $path] {
+            set size [list [dict get $record width] [dict get $record height]]
+            if {[dict exists $masters $macro] && [lrange [dict get $masters $macro] 0 1] ne $size} {
+                char::fail "$macro has two sizes, the second in $path"
             }
-            if {$class eq "" && [regexp {^\s*CLASS\s+([^;]*?)\s*;} $line -> found]} {
-                set class $found
-            } elseif {$size eq "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
-                if {![char::is_number $width] || ![char::is_number $height]} {
-                    char::fail "$path line $number: unparsed SIZE of $macro"
-                }
-                set size [list $width $height]
-            } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $macro} {
-                if {$size eq ""} {
-                    char::fail "$path line $start: MACRO $macro has no SIZE"
-                }
-                if {[dict exists $masters $macro] && [lrange [dict get $masters $macro] 0 1] ne $size} {
-                    char::fail "$macro has two sizes, the second in $path"
-                }
-                dict set masters $macro [list {*}$size $class]
-                set macro ""
-            }
-        }
-        if {$macro ne ""} {
-            char::fail "$path line $start: MACRO $macro has no END"
+            dict set masters $macro [list {*}$size [dict get $record class]]
         }
     }
     return $masters

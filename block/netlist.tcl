@@ -629,19 +629,47 @@ proc netlist::better {name than} {
     return [expr {[string compare $name $than] < 0}]
 }
 
-# MACRO name -> list of its pins, from a LEF file
-proc netlist::lef_pins {path} {
+# MACRO name -> {width height class pins}, from a LEF file
+proc netlist::lef_macros {path} {
     set macros {}
     set macro ""
+    set number 0
     foreach line [split [char::read_file $path "cannot read the LEF $path"] \n] {
-        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
-            set macro $name
-            dict set macros $macro {}
-        } elseif {$macro ne "" && [regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
-            dict lappend macros $macro $pin
-        } elseif {$macro ne "" && [regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $macro} {
+        incr number
+        if {$macro eq ""} {
+            if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
+                set record [dict create class "" pins {}]
+                set start $number
+            }
+            continue
+        }
+        if {[regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+            dict lappend record pins $pin
+        } elseif {[dict get $record class] eq "" && [regexp {^\s*CLASS\s+([^;]*?)\s*;} $line -> class]} {
+            dict set record class $class
+        } elseif {![dict exists $record width] && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            if {![char::is_number $width] || ![char::is_number $height]} {
+                char::fail "$path line $number: unparsed SIZE of $macro"
+            }
+            dict set record width $width
+            dict set record height $height
+        } elseif {[regexp {^\s*END\s+(\S+)\s*$} $line -> name] && $name eq $macro} {
+            if {![dict exists $record width]} {
+                char::fail "$path line $start: MACRO $macro has no SIZE"
+            }
+            dict set macros $macro $record
             set macro ""
         }
     }
+    if {$macro ne ""} {
+        char::fail "$path line $start: MACRO $macro has no END"
+    }
     return $macros
+}
+
+# MACRO name -> list of its pins, from a LEF file
+proc netlist::lef_pins {path} {
+    dict map {macro record} [lef_macros $path] {
+        dict get $record pins
+    }
 }
