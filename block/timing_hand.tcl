@@ -298,14 +298,7 @@ proc timing_hand::arc {cell_group pin related type} {
     if {[llength $pins] != 1} {
         fail "cell $name has no pin $pin"
     }
-    set found {}
-    foreach timing [libread::groups [lindex $pins 0 3] timing] {
-        set body [lindex $timing 3]
-        if {[libread::attribute $body related_pin ""] eq $related
-            && [libread::attribute $body timing_type combinational] eq $type} {
-            lappend found $body
-        }
-    }
+    set found [libread::arcs [lindex $pins 0 3] $related $type]
     if {[llength $found] != 1} {
         fail "cell $name has [llength $found] $type arcs from $related to $pin, not one"
     }

@@ -152,6 +152,17 @@ proc libread::attribute {body name args} {
     char::fail "Liberty: no attribute $name"
 }
 
+# bodies of a pin's timing groups from one related pin, of one timing type
+proc libread::arcs {pin_body related type} {
+    lmap timing [groups $pin_body timing] {
+        set body [lindex $timing 3]
+        if {[attribute $body related_pin ""] ne $related || [attribute $body timing_type combinational] ne $type} {
+            continue
+        }
+        set body
+    }
+}
+
 proc libread::complex {body name} {
     foreach statement $body {
         if {[lindex $statement 0] eq "complex" && [lindex $statement 1] eq $name} {

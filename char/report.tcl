@@ -54,12 +54,8 @@ proc report::kit_table {cell_group pin related type table slew load} {
         }
         return [libread::lookup [libread::table [libread::group [lindex $found 0 3] $table *]] $slew $load]
     }
-    foreach timing [libread::groups [lindex $pin_group 3] timing] {
-        set body [lindex $timing 3]
-        set kit_type [libread::attribute $body timing_type combinational]
-        if {[libread::attribute $body related_pin] eq $related && $kit_type eq $type} {
-            return [libread::lookup [libread::table [libread::group $body $table *]] $slew $load]
-        }
+    foreach body [libread::arcs [lindex $pin_group 3] $related $type] {
+        return [libread::lookup [libread::table [libread::group $body $table *]] $slew $load]
     }
     char::fail "the kit's Liberty has no $type $table from $related to $pin"
 }
