@@ -50,14 +50,11 @@ proc connectivity::role {cell} {
 proc connectivity::path {name {where core}} {
     variable view
     set leaves [dict get $view leaves]
-    if {$where ne "core"} {
-        set candidates [list $name]
-    } elseif {[dict get $view top] eq "clkmon_core"} {
-        set candidates [list $name]
+    if {$where ne "core" || [dict get $view top] eq "clkmon_core"} {
+        set found [expr {[dict exists $leaves $name] ? [list $name] : {}}]
     } else {
-        set candidates [list core/$name core.$name]
+        set found [netlist::locate $leaves core $name]
     }
-    set found [lmap candidate $candidates {expr {[dict exists $leaves $candidate] ? $candidate : [continue]}}]
     if {[llength $found] == 0} {
         error "$name: no such instance"
     }

@@ -36,11 +36,6 @@ proc count::expected {build} {
     return $expected
 }
 
-# A core instance is core/NAME, flattened or escaped, or core.NAME.
-proc count::locate {leaves name} {
-    lmap path [list core/$name core.$name] {expr {[dict exists $leaves $path] ? $path : [continue]}}
-}
-
 proc count::table {rows} {
     set width [tcl::mathfunc::max 4 {*}[lmap row $rows {string length [lindex $row 0]}]]
     puts [format "%-*s  %8s  %5s" $width cell expected found]
@@ -79,7 +74,7 @@ proc count::run {build path} {
     set wrong {}
     set core {}
     dict for {name cell} $expected {
-        set paths [locate $leaves $name]
+        set paths [netlist::locate $leaves core $name]
         foreach path $paths {
             dict set core $path $cell
         }

@@ -611,6 +611,12 @@ proc netlist::flatten {modules} {
     dict create top $top leaves $resolved ports $ports members $members names $names
 }
 
+# Paths of instance NAME of a submodule instance in a flattened view: MODULE/NAME as flattened
+# or escaped, or MODULE.NAME as a flat netlist with dots writes it.
+proc netlist::locate {leaves module name} {
+    lmap path [list $module/$name $module.$name] {expr {[dict exists $leaves $path] ? $path : [continue]}}
+}
+
 # constants first, then the shallowest, then the shortest name
 proc netlist::better {name than} {
     set constant [string match "1'b?" $name]
