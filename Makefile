@@ -157,7 +157,7 @@ build/synth/kit/clkmon.v: $(SYNTH_SOURCES)
 BLOCK_TARGET_custom := finish
 BLOCK_TARGET_kit := place
 block_results = build/block/$(1)/results/sky130hd/clkmon/$(1)
-BLOCK_SOURCES := flow/orfs/common.mk block/clkmon.sdc block/dont_touch.tcl block/place_groups.tcl block/cts.tcl block/timing.tcl flow/openroad/place_outputs.tcl
+BLOCK_SOURCES := flow/orfs/common.mk block/clkmon.sdc block/dont_touch.tcl block/place_groups.tcl block/cts.tcl block/timing.tcl flow/openroad/place_outputs.tcl char/cells.tcl
 
 block: build/block/done
 

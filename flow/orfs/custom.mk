@@ -2,7 +2,8 @@
 BLOCK_BUILD = custom
 include $(dir $(lastword $(MAKEFILE_LIST)))common.mk
 
-OUR_CELLS = dco_inv_1 dco_tinv_1 dco_nand2b_1 tdc_buf_1 tdc_dff_1
+# the row cells of char/cells.tcl
+OUR_CELLS := $(or $(shell tclsh $(BLOCK_ROOT)/char/cells.tcl list ours),$(error char/cells.tcl gives no list of our cells))
 export ADDITIONAL_LEFS = $(foreach cell,$(OUR_CELLS),$(BLOCK_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(OUR_CELLS),$(BLOCK_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_LIBS = $(BLOCK_ROOT)/lib/thorn_tick__tt_025C_1v80.lib
