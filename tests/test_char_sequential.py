@@ -311,3 +311,141 @@ def test_result_reader_refuses_flip_flop_damage(tmp_path, old, new, message):
     run = tcl(f"char::read_result {path}")
     assert run.returncode == 1
     assert message in run.stderr
+
+
+# Least pulse width by hand: a plain deck presets Q with a first clock pulse, then gives CLK one
+# pulse near the committed Liberty's min_pulse_width at a CLK slew of 0.01 ns, with a capacitor on
+# Q. Q is the slave's store, so the figure must hold within 5% or 2 ps at every load up to Q's
+# max_capacitance.
+PULSE = CASES / "pulse_by_hand.sp"
+PULSE_RAMP = 0.01e-9 / 0.6
+PULSE_CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}
+
+
+def liberty_pulse(corner):
+    """tdc_dff_1's least high and low pulse at CLK slew 0.01 ns and Q's max_capacitance (s, F)."""
+    run = tcl(f"""
+set cell [libread::cell {ROOT / 'lib' / f'thorn_tick__{corner}.lib'} tdc_dff_1]
+set clock [lindex [libread::group [lindex $cell 3] pin CLK] 3]
+set timing [libread::arcs $clock CLK min_pulse_width]
+if {{[llength $timing] != 1}} {{ error "[llength $timing] min_pulse_width groups" }}
+set timing [lindex $timing 0]
+set q [lindex [libread::group [lindex $cell 3] pin Q] 3]
+foreach table {{rise_constraint fall_constraint}} {{
+    set body [lindex [libread::group $timing $table pulse_template] 3]
+    if {{[lindex [libread::split_numbers [libread::complex $body index_1]] 0] != 0.01}} {{ error "$table does not start at 0.01 ns" }}
+    puts [lindex [libread::split_numbers [libread::complex $body values]] 0]
+}}
+puts [libread::attribute $q max_capacitance]
+""")
+    assert run.returncode == 0, run.stderr
+    high, low, limit = map(float, run.stdout.split())
+    return high * 1e-9, low * 1e-9, limit * 1e-12
+
+
+def pulse_waves(kind, stored, width, vdd):
+    """CLK and D of one run, and its end; the stored level is clocked in first."""
+    new, ramp = 1 - stored, PULSE_RAMP
+    if kind == "high":
+        # D at the new level long before CLK is high for the width
+        start = 1.5e-9
+        clock = [0, 0, 0.1e-9, 0, 0.1e-9 + ramp, vdd, 0.6e-9, vdd, 0.6e-9 + ramp, 0]
+        data = [0, stored * vdd, 0.9e-9, stored * vdd, 0.91e-9, new * vdd]
+        clock += [start - ramp / 2, 0, start + ramp / 2, vdd, start + width - ramp / 2, vdd, start + width + ramp / 2, 0]
+    else:
+        # D moves while CLK is high, then CLK is low for the width and rises again
+        start = 1.2e-9
+        clock = [0, 0, 0.1e-9, 0, 0.1e-9 + ramp, vdd]
+        data = [0, stored * vdd, 0.6e-9, stored * vdd, 0.61e-9, new * vdd]
+        clock += [start - ramp / 2, vdd, start + ramp / 2, 0, start + width - ramp / 2, 0, start + width + ramp / 2, vdd]
+    return clock, data, start + width + 3e-9
+
+
+def pulse_runs(tmp_path, corner, cases):
+    """For each (kind, stored, width, load), whether Q ends within 10% of its new rail."""
+    process, temp, vdd = PULSE_CORNERS[corner]
+    runs = []
+    for index, (kind, stored, width, load) in enumerate(cases):
+        clock, data, end = pulse_waves(kind, stored, width, vdd)
+        runs += [
+            f"alter @vclk[pwl] = [ {' '.join(f'{value:.6g}' for value in clock)} ]",
+            f"alter @vd[pwl] = [ {' '.join(f'{value:.6g}' for value in data)} ]",
+            f"alter cq = {load:.6g}",
+            f"tran 1e-12 {end:.6g}",
+            f"meas tran qend find v(q) at={end - 1e-11:.6g}",
+            f'echo "run{index} qend=$&qend"',
+            "destroy all",
+        ]
+    deck = PULSE.read_text().format(
+        models=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
+        process=process, temp=temp, vdd=vdd, cell="tdc_dff_1", netlist=build_path("extracted/tdc_dff_1.spice", "lib"),
+        runs="\n".join(runs))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "pulse.sp").write_text(deck)
+    log = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    return [pulse_works(log, index, 1 - stored, vdd) for index, (kind, stored, width, load) in enumerate(cases)]
+
+
+def pulse_works(log, index, new, vdd):
+    line = re.search(rf"^run{index} qend=(\S+)$", log, re.M)
+    assert line, f"no run{index} in the log"
+    return abs(float(line[1]) - new * vdd) < 0.1 * vdd
+
+
+def pulse_tolerance(figure):
+    return max(0.05 * figure, 2e-12)
+
+
+def pulse_loads(limit):
+    """The grid's loads up to the limit, and the limit itself (F)."""
+    grid = [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
+    return [load for load in grid if load < limit * 0.999] + [limit]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("corner", PULSE_CORNERS)
+@pytest.mark.parametrize("kind", ["high", "low"])
+def test_pulse_width_at_every_load(tmp_path, corner, kind):
+    high, low, limit = liberty_pulse(corner)
+    figure = high if kind == "high" else low
+    width = figure + pulse_tolerance(figure)
+    cases = [(kind, stored, width, load) for load in pulse_loads(limit) for stored in (0, 1)]
+    found = pulse_runs(tmp_path, corner, cases)
+    failed = [f"Q stored at {stored}, {load * 1e15:.4g} fF" for (kind, stored, width, load), works in zip(cases, found) if not works]
+    assert not failed, f"a {kind} pulse of {width * 1e12:.4g} ps loses Q: {', '.join(failed)}"
+
+
+# Short of the high pulse by more than the tolerance, at Q's max_capacitance, the cell must lose
+# Q at one stored level: the figure is taken at that load, and the deck sees a lost Q.
+@pytest.mark.built
+@pytest.mark.parametrize("corner", PULSE_CORNERS)
+def test_pulse_short_of_figure_fails(tmp_path, corner):
+    high, low, limit = liberty_pulse(corner)
+    width = high - pulse_tolerance(high)
+    found = pulse_runs(tmp_path, corner, [("high", stored, width, limit) for stored in (0, 1)])
+    assert not all(found), f"a high pulse of {width * 1e12:.4g} ps keeps Q at {limit * 1e15:.4g} fF"
+
+
+@pytest.mark.parametrize("log, works", [
+    ("run0 qend=1.63\n", True),
+    ("run0 qend=1.61\n", False),
+    ("run0 qend=garbled\n", None),
+    ("", None),
+])
+def test_pulse_run_reader(log, works):
+    if works is None:
+        with pytest.raises((AssertionError, ValueError)):
+            pulse_works(log, 0, 1, 1.8)
+    else:
+        assert pulse_works(log, 0, 1, 1.8) == works
+
+
+@pytest.mark.parametrize("figure, tolerance", [(100e-12, 5e-12), (39e-12, 2e-12), (41e-12, 2.05e-12)])
+def test_pulse_tolerance(figure, tolerance):
+    assert pulse_tolerance(figure) == pytest.approx(tolerance)
+
+
+def test_pulse_loads_end_at_limit():
+    assert pulse_loads(0.016e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.016e-12]
+    assert pulse_loads(0.13e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
+
