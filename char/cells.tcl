@@ -27,6 +27,7 @@ namespace eval cells {
         tdc_dff_1 {
             outputs {Q IQ}
             flip_flop {clocked_on CLK next_state D state {Q positive}}
+            max_capacitance {Q 0.016}
             kit sky130_fd_sc_hd__dfxtp_1
         }
         sky130_fd_sc_hd__inv_2 {

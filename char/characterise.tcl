@@ -819,6 +819,27 @@ proc characterise::input_slews {options arcs points} {
     return $input_slews
 }
 
+# The greatest load of each output (pF): the cell's own limit, else the grid's last load.
+proc characterise::max_capacitances {options info} {
+    set cell [dict get $options cell]
+    set limits {}
+    foreach output [dict keys [dict get $info outputs]] {
+        dict set limits $output [lindex [dict get $options loads] end]
+    }
+    if {[dict exists $info max_capacitance]} {
+        dict for {output value} [dict get $info max_capacitance] {
+            if {![dict exists $limits $output]} {
+                char::fail "$cell: max_capacitance names $output, which is no output"
+            }
+            if {![char::is_number $value] || $value <= 0} {
+                char::fail "$cell: max_capacitance of $output must be a positive number, not \"$value\""
+            }
+            dict set limits $output $value
+        }
+    }
+    return $limits
+}
+
 # Figures holds inputs, area, states (the names of the leakage states), leakage, pins, arcs and
 # input_slews, and may hold three_state, output_pins and sequential. Leakage comes out in nW.
 proc characterise::result {options info figures} {
@@ -838,6 +859,7 @@ proc characterise::result {options info figures} {
         netlist [dict get $options netlist] \
         slews [dict get $options slews] loads [dict get $options loads] area [dict get $figures area] \
         inputs [dict get $figures inputs] outputs [dict get $info outputs] \
+        max_capacitance [max_capacitances $options $info] \
         pins [dict get $figures pins] arcs [dict get $figures arcs] \
         leakage $leakage_nw mean_leakage [format %.6g [expr {$total / [dict size $leakage_nw]}]] \
         input_slews [dict get $figures input_slews] \

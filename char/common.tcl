@@ -226,7 +226,7 @@ proc char::read_result {path} {
         }
         dict set result {*}$line
     }
-    foreach key {cell corner vdd slews loads area inputs outputs pins arcs leakage mean_leakage three_state output_pins sequential} {
+    foreach key {cell corner vdd slews loads area inputs outputs max_capacitance pins arcs leakage mean_leakage three_state output_pins sequential} {
         if {![dict exists $result $key]} {
             fail "$path has no $key"
         }
@@ -239,6 +239,11 @@ proc char::read_result {path} {
     dict for {when value} [dict get $result leakage] {
         if {![is_number $value]} {
             fail "$path: leakage when $when is not a number"
+        }
+    }
+    dict for {output function} [dict get $result outputs] {
+        if {![dict exists $result max_capacitance $output] || ![is_number [dict get $result max_capacitance $output]]} {
+            fail "$path: output $output has no max_capacitance"
         }
     }
     dict for {output off} [dict get $result three_state] {

@@ -179,7 +179,7 @@ proc liberty::cell_lines {result} {
             lappend lines "            rise_capacitance : [dict get $figures rise_capacitance];"
             lappend lines "            fall_capacitance : [dict get $figures fall_capacitance];"
         }
-        lappend lines "            max_capacitance : [lindex $loads end];"
+        lappend lines "            max_capacitance : [dict get $result max_capacitance $output];"
         lappend lines "            related_power_pin : \"VPWR\";"
         lappend lines "            related_ground_pin : \"VGND\";"
         dict for {key tables} [dict get $result arcs] {

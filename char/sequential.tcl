@@ -179,29 +179,33 @@ proc characterise::constraint_table {kind clock data stored vdd constraint_slews
 }
 
 # reference clock-to-Q, D long settled
-proc characterise::references {clock data stored vdd load constraint_slews} {
+proc characterise::references {clock data stored vdd load constraint_slews name} {
     variable lead
     variable settle_base
+    variable settle_per_farad
+    set settle [expr {$settle_base + $settle_per_farad * $load}]
     set mid [format %.6g [expr {$vdd / 2.0}]]
     set edge [expr {$stored ? "fall" : "rise"}]
     set lines [list [steady $data [level [expr {1 - $stored}] $vdd]] "alter c_q = $load"]
     foreach slew $constraint_slews row [lsearch -all $constraint_slews *] {
         set rc [char::ramp_length [expr {$slew * 1e-9}]]
         lappend lines \
-            "* reference, stored $stored, CLK slew $slew" \
+            "* $name, stored $stored, CLK slew $slew" \
             "let tc = [expr {$lead + $rc / 2}]" \
             [ramp_pwl $clock 0 $vdd tc $rc] \
-            "tran [char::time_step $rc] [expr {$lead + $rc + $settle_base}] 0 [char::time_step $rc]" \
+            "tran [char::time_step $rc] [expr {$lead + $rc + $settle}] 0 [char::time_step $rc]" \
             "meas tran ref trig v([node $clock]) val=$mid rise=1 targ v(n_q) val=$mid $edge=1" \
-            "set reference$row = \"\$&ref\"" \
-            "echo \"reference $stored $row ref=\$&ref\"" \
+            "set $name$row = \"\$&ref\"" \
+            "echo \"$name $stored $row ref=\$&ref\"" \
             "destroy all"
     }
     return $lines
 }
 
-# least full swing first
-proc characterise::pulse_widths {clock data stored vdd load constraint_slews} {
+# Least full swing first, at one end of Q's load range. Where Q is the slave's store, a loaded Q
+# needs a longer high pulse before the slave's feedback closes on it; a buffered Q needs its
+# longest pulse at the least load, where the allowed growth of clock-to-Q is shortest.
+proc characterise::pulse_widths {clock data stored vdd load constraint_slews end reference} {
     variable lead
     variable degrade
     variable pulse_span
@@ -225,8 +229,8 @@ proc characterise::pulse_widths {clock data stored vdd load constraint_slews} {
                     "let edge2 = tf - $rc / 2" \
                     "let edge3 = tf + $rc / 2" \
                     "alter @[source_name $clock]\[pwl\] = \[ 0 0 \$&edge0 0 \$&edge1 $vdd \$&edge2 $vdd \$&edge3 0 \]" \
-                    "let deadline = tc + [expr {1 + $degrade}] * \$reference$row" \
-                    "let tstop = edge3 + 2 * \$reference$row" \
+                    "let deadline = tc + [expr {1 + $degrade}] * \$$reference$row" \
+                    "let tstop = edge3 + 2 * \$$reference$row" \
                     $tmax \
                     "tran \$&tmax \$&tstop 0 \$&tmax"]
             } else {
@@ -247,14 +251,14 @@ proc characterise::pulse_widths {clock data stored vdd load constraint_slews} {
                     "let edge5 = tr + $rc / 2" \
                     "alter @[source_name $clock]\[pwl\] = \[ 0 0 \$&edge0 0 \$&edge1 $vdd \$&edge2 $vdd \$&edge3 0 \$&edge4 0 \$&edge5 $vdd \]" \
                     "alter @[source_name $data]\[pwl\] = \[ 0 [level $stored $vdd] $data_edge [level $stored $vdd] [expr {$data_edge + 1e-11}] [level $new $vdd] \]" \
-                    "let deadline = tr + [expr {1 + $degrade}] * \$reference$row" \
-                    "let tstop = deadline + \$reference$row" \
+                    "let deadline = tr + [expr {1 + $degrade}] * \$$reference$row" \
+                    "let tstop = deadline + \$$reference$row" \
                     $tmax \
                     "tran \$&tmax \$&tstop 0 \$&tmax" \
                     "meas tran qheld find v(n_q) at=[expr {$fall - $rc / 2}]" \
                     "echo \"held $stored $row q=\$&qheld\""]
             }
-            lappend lines "* pulse $kind, stored $stored, CLK slew $slew"
+            lappend lines "* pulse $kind, $end load, stored $stored, CLK slew $slew"
             lappend lines "set lo = $least" "set hi = [format %.6g [expr {$least + $pulse_span}]]"
             lappend lines "set passed = 0" "set failed = 0" "set bound = 0"
             lappend lines "let x = $least" {*}$body
@@ -275,7 +279,7 @@ proc characterise::pulse_widths {clock data stored vdd load constraint_slews} {
                 "repeat $pulse_steps"
             lappend lines {*}[bisection_step $body $new $vdd]
             lappend lines "end" "end"
-            lappend lines "echo \"pulse $kind $stored $row lo=\$lo hi=\$hi passed=\$passed failed=\$failed bound=\$bound\""
+            lappend lines "echo \"pulse $kind $end $stored $row lo=\$lo hi=\$hi passed=\$passed failed=\$failed bound=\$bound\""
         }
     }
     return $lines
@@ -365,10 +369,13 @@ proc characterise::sequential_group {options info stored} {
 
     # setup, hold and pulse width
     set constraint_slews [dict get $options constraint_slews]
-    lappend lines {*}[references $clock $data $stored $vdd $first_load $constraint_slews]
+    lappend lines {*}[references $clock $data $stored $vdd $first_load $constraint_slews reference]
     lappend lines {*}[constraint_table setup $clock $data $stored $vdd $constraint_slews]
     lappend lines {*}[constraint_table hold $clock $data $stored $vdd $constraint_slews]
-    lappend lines {*}[pulse_widths $clock $data $stored $vdd $first_load $constraint_slews]
+    lappend lines {*}[pulse_widths $clock $data $stored $vdd $first_load $constraint_slews least reference]
+    set greatest_load [format %g [expr {[dict get [max_capacitances $options $info] Q] * 1e-12}]]
+    lappend lines {*}[references $clock $data $stored $vdd $greatest_load $constraint_slews pulse_reference]
+    lappend lines {*}[pulse_widths $clock $data $stored $vdd $greatest_load $constraint_slews greatest pulse_reference]
     return $lines
 }
 
@@ -403,15 +410,16 @@ proc characterise::sequential_parse {log options} {
     if {![regexp -line {^done$} $log]} {
         char::fail "$where: ngspice stopped before the end of the deck (see its log)"
     }
-    set found [dict create leak {} reference {} clock {} pin {} setup {} hold {} pulse {}]
+    set found [dict create leak {} reference {} pulse_reference {} clock {} pin {} setup {} hold {} pulse {}]
     set problems {}
 
-    foreach {-> stored row value} [regexp -all -line -inline {^reference (\d) (\d) ref=(.*)$} $log] {
+    foreach {-> name stored row value} [regexp -all -line -inline {^(reference|pulse_reference) (\d) (\d) ref=(.*)$} $log] {
         if {![char::is_number $value] || $value <= 0} {
-            lappend problems "$where: D never reaches Q at CLK slew [lindex $slews $row] ns with Q stored at $stored"
+            set load [expr {$name eq "reference" ? "" : " and the greatest load"}]
+            lappend problems "$where: D never reaches Q at CLK slew [lindex $slews $row] ns$load with Q stored at $stored"
             continue
         }
-        dict set found reference $stored $row $value
+        dict set found $name $stored $row $value
     }
     foreach {-> state value q} [regexp -all -line -inline {^leak (\d\d\d) power=(\S*) q=(\S*)$} $log] {
         set name "$where, leakage in state $state"
@@ -451,14 +459,14 @@ proc characterise::sequential_parse {log options} {
             dict set found $kind $stored $row $column $hi
         }
     }
-    foreach {-> kind stored row lo hi passed failed bound} [regexp -all -line -inline {^pulse (high|low) (\d) (\d) lo=(\S*) hi=(\S*) passed=(\S*) failed=(\S*) bound=(\S*)$} $log] {
-        set name "$where, $kind pulse with Q stored at $stored, CLK slew [lindex $slews $row] ns"
+    foreach {-> kind end stored row lo hi passed failed bound} [regexp -all -line -inline {^pulse (high|low) (least|greatest) (\d) (\d) lo=(\S*) hi=(\S*) passed=(\S*) failed=(\S*) bound=(\S*)$} $log] {
+        set name "$where, $kind pulse at the $end load with Q stored at $stored, CLK slew [lindex $slews $row] ns"
         if {![char::is_number $lo] || ![char::is_number $hi]} {
             lappend problems "$name: no number"
         } elseif {$passed ne "1" || ($failed ne "1" && $bound ne "1")} {
             lappend problems "$name: the bisection did not settle within its steps (last bracket $lo to $hi s)"
         } else {
-            dict set found pulse $kind $stored $row $hi
+            dict set found pulse $kind $end $stored $row $hi
         }
     }
     foreach {-> stored row q} [regexp -all -line -inline {^held (\d) (\d) q=(\S*)$} $log] {
@@ -470,10 +478,10 @@ proc characterise::sequential_parse {log options} {
     # count of figures
     set points [expr {[llength [dict get $options slews]] * [llength [dict get $options loads]]}]
     set count [llength $slews]
-    set expected [dict create leak 8 reference [expr {2 * $count}] clock [expr {2 * $points}] \
+    set expected [dict create leak 8 reference [expr {2 * $count}] pulse_reference [expr {2 * $count}] clock [expr {2 * $points}] \
         pin [expr {4 * [llength [dict get $options slews]]}] setup [expr {2 * $count * $count}] \
-        hold [expr {2 * $count * $count}] pulse [expr {4 * $count}]]
-    dict for {key depth} {leak 1 reference 2 clock 3 pin 3 setup 3 hold 3 pulse 3} {
+        hold [expr {2 * $count * $count}] pulse [expr {8 * $count}]]
+    dict for {key depth} {leak 1 reference 2 pulse_reference 2 clock 3 pin 3 setup 3 hold 3 pulse 4} {
         set have [leaves [dict get $found $key] $depth]
         if {$have != [dict get $expected $key]} {
             lappend problems "$where: [dict get $expected $key] $key figures wanted, [expr {[dict get $expected $key] - $have}] of them missing or failed"
@@ -642,13 +650,19 @@ proc characterise::setup_hold_tables {constraint_slews found} {
     return $constraints
 }
 
-# longer of both stored levels
+# longest of both stored levels at both ends of Q's load range
 proc characterise::pulse_width_tables {constraint_slews found} {
     set tables {}
     foreach kind {high low} edge {rise fall} {
         set values {}
         for {set row 0} {$row < [llength $constraint_slews]} {incr row} {
-            lappend values [format %.6g [expr {[greatest [list [dict get $found pulse $kind 0 $row] [dict get $found pulse $kind 1 $row]]] * 1e9}]]
+            set widths {}
+            foreach end {least greatest} {
+                foreach stored {0 1} {
+                    lappend widths [dict get $found pulse $kind $end $stored $row]
+                }
+            }
+            lappend values [format %.6g [expr {[greatest $widths] * 1e9}]]
         }
         dict set tables ${edge}_constraint $values
     }

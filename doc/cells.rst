@@ -318,7 +318,7 @@ setup, rising D (ps)                  -15.1       74.2      -13.7       145.3
 setup, falling D (ps)                 56.6        113.8     85.2        217.0
 hold, rising D (ps)                   56.9        -31.0     97.9        -66.2
 hold, falling D (ps)                  -0.2        -32.5     -1.0        -47.1
-least CLK pulse high (ps)             171.1       162.3     309.8       283.4
+least CLK pulse high (ps)             226.7       162.3     392.8       283.4
 least CLK pulse low (ps)              175.0       235.5     284.4       403.5
 CLK cycle with Q still (fJ)           40.04       42.58     31.93       33.83
 clock edge that switches Q (fJ)       29.17       39.30     23.33       31.32
@@ -328,6 +328,22 @@ mean leakage (nW)                     0.0456      0.0591    0.0456      0.0628
 The divider bench on the extracted cells divides by exactly 2 at 1.2 times
 the code-15 frequency at both corners, where dfxtp_1 divides by 3 at ss (see
 the divide-by-2 notes).
+
+Q has a max_capacitance of 0.016 pF, far below the grid's 0.13 pF, because Q
+is the slave's store. When CLK falls before a loaded Q has crossed, the
+slave's feedback turns on and drives s0 back to the old level, so the least
+CLK-high pulse grows with the load on Q. Liberty's min_pulse_width has no
+load axis, so the characteriser takes it at the limit as well as at the
+least load (see the characterisation notes), and the pulse figures above
+hold up to 0.016 pF. We chose the limit over an output buffer, which would take two
+more devices and a site, and over a figure taken at 0.13 pF, which would
+overstate the pulse that a lightly loaded Q needs so far that the sign-off's
+check, which requires the cell to lose Q 30% short of the figure, would
+fail. The limit covers the 14.3 fF that clkmon puts on dco_div2 after
+routing at tt (14.0 fF at ss) and the samplers' 8.6 fF at most
+(``report_net`` on the routed block of ``make block``, with its SPEF and both
+corners' Liberty). A heavier load needs a buffer, or tdc_dff_2 once it is
+drawn.
 
 Two properties follow from the missing input inverter and must be known by
 whoever places the cell. D loads its driver with the master's pass gate and

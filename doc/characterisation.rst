@@ -167,11 +167,12 @@ bisection              on x, in ngspice's own control language. The first point
                        saw both a pass and a fail did not settle, and stops
                        the run
 least pulse width      high and low, at each constraint CLK slew, with Q
-                       changing. The least full-swing pulse (one ramp long) is
-                       tried first, and if it works it is the figure, as in the
-                       kit's tables at 0.5 and 1.5 ns; otherwise 10 steps of
-                       bisection up to 1 ns more. The longer of the two stored
-                       levels is kept
+                       changing, at the least load of the grid and at Q's
+                       max_capacitance. The least full-swing pulse (one ramp
+                       long) is tried first, and if it works it is the figure,
+                       as in the kit's tables at 0.5 and 1.5 ns; otherwise 10
+                       steps of bisection up to 1 ns more. The longest of both
+                       stored levels and both loads is kept
 pin energy             CLK and D edges with Q kept (D at the stored level, or
                        CLK low), the mean of both stored levels, less leakage.
                        The clock-to-Q energy is what the switching CLK rise
@@ -196,6 +197,18 @@ The log's figures are checked all together, so one broken run names every
 failure at once: a reference clock-to-Q with no number (D never reaches Q),
 a bisection that did not settle, a state that was lost, and a count of
 figures short of the grid.
+
+The least pulse width is taken at both ends of Q's load range because it
+moves with the load, in opposite senses in the two flip-flops. In tdc_dff_1
+Q is the slave's store (see the cell notes), so its least high pulse grows
+from 171.1 ps at 0.5 fF to 226.7 ps at 16 fF at tt, and from 309.8 to
+392.8 ps at ss. In dfxtp_1 it shrinks from 162.3 to 157.4 ps at tt between
+0.5 fF and 0.13 pF, because the allowed 10% growth of clock-to-Q is longer
+at a heavy load. Liberty's min_pulse_width has no load axis, so the figure
+holds from the least load up to max_capacitance, which is the grid's last
+load (0.13 pF) unless char/cells.tcl gives the output a limit of its own.
+tdc_dff_1's Q has a limit of 0.016 pF. These figures are from the logs of
+``make lib``.
 
 The pulse before each setup and hold run is there because of the floating
 stack nodes in the latches' feedback. The operating point leaves such a node
@@ -259,7 +272,8 @@ Liberty and Verilog
 ``char/liberty.tcl`` merges the results of one corner into
 lib/thorn_tick__CORNER.lib, with a header after the kit's: units, thresholds,
 operating conditions, voltage_map, the driver waveform and pg_pin groups for
-VPWR, VGND, VPB and VNB. Kit cells that are characterised for the comparison
+VPWR, VGND, VPB and VNB. Each output's max_capacitance is the limit of the
+characterisation above. Kit cells that are characterised for the comparison
 stay out of it.
 
 ``char/verilog.tcl`` writes verilog/CELL.v from the typical Liberty. The
@@ -336,8 +350,14 @@ test_char_sequential.py, corners               the first setup bisection for a r
                                                refuses an unsettled, garbled or missing line
 test_char_sequential.py, log                   a log case of dfxtp_1 parses, and a missing end, a
                                                garbled, an unsettled or a missing bisection, a lost
-                                               state and a missing measure each stop the parse
-test_char_sequential.py, picks                 the longer of two unequal pulse widths in both orders
+                                               state, a missing measure and a missing or garbled
+                                               reference at the greatest load each stop the parse
+test_char_sequential.py, picks                 the longer of two unequal pulse widths in both orders,
+                                               and of the two ends of Q's load range in both orders
+test_char_sequential.py, max_capacitance       an output's limit is the cell's own or the grid's last
+                                               load; a limit on no output, or one that is not a
+                                               positive number, stops the run, and the result
+                                               reader refuses an output without one
 test_char_sequential.py, result reader         a flip-flop result with a garbled setup entry, a pulse
                                                row or hold table of the wrong size, a short pin
                                                energy row or a clock that is no input is refused
@@ -397,3 +417,13 @@ before each run, 20 ps short of the deck. It is now 189.0 ps, and the deck
 gives 182 ps in 1 ps steps. The sign-off simulates setup, hold, pulse width,
 pin capacitance and energy only roughly, so these figures rest on this test
 and on the sign-off's ``works`` and ``disturbed`` runs together.
+
+The sign-off simulates the least pulse width at the least load only, so
+tests/cases/char/pulse_by_hand.sp is a plain deck that presets Q with a first
+clock pulse, gives CLK one pulse at a CLK slew of 0.01 ns and reads Q's level
+3 ns later. tests/test_char_sequential.py gives tdc_dff_1 a high and a low
+pulse 5% or 2 ps longer than the committed Liberty's figures, with Q at each
+grid load below its max_capacitance and at the limit, at tt and ss, and both
+stored levels must end within 10% of the new rail. At the limit, a high pulse
+short of the figure by the same margin must lose Q at one stored level, so
+the deck brackets the figure at the limit. Both tests pass at both corners.

@@ -493,6 +493,25 @@ Found by a route probe
        FS and S. tests/test_pin_access.py keeps the old tdc_dff_1 LEF as a
        case that must fail, with CLK named.
 
+Found by a load sweep
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or step
+   * - 30
+     - tdc_dff_1's least CLK-high pulse, taken at 0.5 fF, fell short from
+       8 fF on Q, the slave's store.
+     - high
+     - Also taken at Q's new max_capacitance, 0.016 pF.
+     - test_pulse_width_at_every_load
+
 Second review of the plan
 -------------------------
 

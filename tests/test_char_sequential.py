@@ -86,7 +86,9 @@ def test_parse_case_log(tmp_path):
     (lambda text: text.replace("\ndone\n", "\n"), "stopped before the end"),
     (lambda text: re.sub(r"^(setup 1 0 0 lo=\S+) hi=\S+", r"\1 hi=garbled", text, flags=re.M), "setup with Q stored at 1, CLK slew 0.01 ns, D slew 0.01 ns: no number"),
     (lambda text: re.sub(r"^(hold 0 0 0 .*) failed=1$", r"\1 failed=0", text, flags=re.M), "did not settle"),
-    (lambda text: re.sub(r"^pulse low 1 .*\n", "", text, flags=re.M), "4 pulse figures wanted, 1 of them missing"),
+    (lambda text: re.sub(r"^pulse low greatest 1 .*\n", "", text, flags=re.M), "8 pulse figures wanted, 1 of them missing"),
+    (lambda text: re.sub(r"^pulse_reference 0 .*\n", "", text, flags=re.M), "2 pulse_reference figures wanted, 1 of them missing"),
+    (lambda text: re.sub(r"^(pulse_reference 1 0) ref=\S+", r"\1 ref=garbled", text, flags=re.M), "D never reaches Q at CLK slew 0.01 ns and the greatest load with Q stored at 1"),
     (lambda text: re.sub(r"^(leak 101 power=\S+) q=\S+", r"\1 q=0.9", text, flags=re.M), "Q did not keep its stored level"),
     (lambda text: re.sub(r"^(clock 0 \S+ \S+ in1=\S+) d1=\S+", r"\1", text, flags=re.M), "no number for d1"),
 ])
@@ -102,6 +104,15 @@ def test_greatest_pulse(values):
     run = tcl(f"puts [characterise::greatest {{{' '.join(map(str, values))}}}]")
     assert run.returncode == 0, run.stderr
     assert float(run.stdout) == 1.3e-10
+
+
+# the longest pulse of both ends of Q's load range, given in both orders
+@pytest.mark.parametrize("least, greatest", [(1.2e-10, 1.3e-10), (1.3e-10, 1.2e-10)])
+def test_pulse_table_takes_longest_load(least, greatest):
+    found = " ".join(f"{kind} {{least {{0 {{0 {least}}} 1 {{0 1e-10}}}} greatest {{0 {{0 {greatest}}} 1 {{0 1e-10}}}}}}" for kind in ("high", "low"))
+    run = tcl(f"puts [characterise::pulse_width_tables 0.01 {{pulse {{{found}}}}}]")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.split() == ["rise_constraint", "0.13", "fall_constraint", "0.13"]
 
 
 def test_greatest_of_nothing():
@@ -274,6 +285,7 @@ def test_liberty_of_flip_flop(corner):
     for kind in ("setup_rising", "hold_rising", "min_pulse_width", "rising_edge"):
         assert text.count(f'timing_type : "{kind}";') == 1
     assert text.count("leakage_power ()") == 8
+    assert re.search(r'pin \("Q"\) \{\s*direction : "output";\s*function : "\(IQ\)";\s*max_capacitance : 0.016;', text)
 
 
 def test_verilog_of_flip_flop():
@@ -449,3 +461,40 @@ def test_pulse_loads_end_at_limit():
     assert pulse_loads(0.016e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.016e-12]
     assert pulse_loads(0.13e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
 
+
+# an output's greatest load: the cell's own limit, else the grid's last load
+@pytest.mark.parametrize("entry, value", [("", "0.13"), ("max_capacitance {Q 0.016}", "0.016")])
+def test_max_capacitance_of_output(entry, value):
+    run = tcl(f"""
+set options [characterise::options {{case_dff tt_025C_1v80}}]
+puts [dict get [characterise::max_capacitances $options {{outputs {{Q IQ}} {entry}}}] Q]""")
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.strip() == value
+
+
+@pytest.mark.parametrize("entry, message", [
+    ("max_capacitance {Z 0.016}", "max_capacitance names Z, which is no output"),
+    ("max_capacitance {Q 0}", "max_capacitance of Q must be a positive number"),
+    ("max_capacitance {Q garbled}", "max_capacitance of Q must be a positive number"),
+])
+def test_max_capacitance_refused(entry, message):
+    run = tcl(f"""
+set options [characterise::options {{case_dff tt_025C_1v80}}]
+characterise::max_capacitances $options {{outputs {{Q IQ}} {entry}}}""")
+    assert run.returncode == 1
+    assert message in run.stderr
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("max_capacitance {Q 0.016}", "", "has no max_capacitance"),
+    ("max_capacitance {Q 0.016}", "max_capacitance {IQ 0.016}", "output Q has no max_capacitance"),
+    ("max_capacitance {Q 0.016}", "max_capacitance {Q garbled}", "output Q has no max_capacitance"),
+])
+def test_result_reader_refuses_max_capacitance(tmp_path, old, new, message):
+    text = case_result("tdc_dff_1", "tt_025C_1v80").read_text()
+    assert old in text
+    path = tmp_path / "result.tcl"
+    path.write_text(text.replace(old, new))
+    run = tcl(f"char::read_result {path}")
+    assert run.returncode == 1
+    assert message in run.stderr

@@ -1,3 +1,4 @@
+import json
 import pathlib
 import subprocess
 
@@ -131,3 +132,45 @@ def test_routed_block():
     assert ROUTED.exists(), "run make block first"
     status, out = check(ROUTED)
     assert status == 0, out
+
+
+# The routed block keeps every output under its Liberty max_capacitance at both corners, as the
+# flow's own finish report counts it. tdc_dff_1's limit holds its least pulse width, and the DCO/2
+# net is dont_touch, so no buffer would take the load off it.
+REPORT = ROOT / "build/block/custom/logs/sky130hd/clkmon/custom/6_report.json"
+
+
+def max_capacitance_violations(path):
+    return json.loads(path.read_text())["finish__timing__drv__max_cap"]
+
+
+@pytest.mark.built
+def test_routed_block_within_max_capacitance():
+    assert REPORT.exists(), "run make block first"
+    assert max_capacitance_violations(REPORT) == 0
+
+
+@pytest.mark.parametrize("text, count", [
+    ('{"finish__timing__drv__max_cap": 0}', 0),
+    ('{"finish__timing__drv__max_cap": 1}', 1),
+])
+def test_violations_read(tmp_path, text, count):
+    path = tmp_path / "6_report.json"
+    path.write_text(text)
+    assert max_capacitance_violations(path) == count
+
+
+@pytest.mark.parametrize("text, error", [
+    ('{"finish__timing__drv__max_slew": 0}', KeyError),
+    ('{"finish__timing__drv__max_cap": ', ValueError),
+])
+def test_violations_refused(tmp_path, text, error):
+    path = tmp_path / "6_report.json"
+    path.write_text(text)
+    with pytest.raises(error):
+        max_capacitance_violations(path)
+
+
+def test_violations_without_report(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        max_capacitance_violations(tmp_path / "6_report.json")

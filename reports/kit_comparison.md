@@ -225,7 +225,7 @@ point, a reference only, because the kit's tables come from another simulation.
 | hold, falling D, CLK slew 0.01 ns, D slew 0.01 ns (ps) | -0.2 | -32.5 | 0.01 | -46.8 |
 | hold, rising D, CLK slew 0.5 ns, D slew 0.5 ns (ps) | 174.1 | -64.2 | -2.71 | -60.3 |
 | hold, falling D, CLK slew 0.5 ns, D slew 0.5 ns (ps) | -102.8 | -139.9 | 0.73 | -140.8 |
-| least CLK pulse high, slew 0.01 ns (ps) | 171.1 | 162.3 | 1.05 | - |
+| least CLK pulse high, slew 0.01 ns (ps) | 226.7 | 162.3 | 1.40 | - |
 | least CLK pulse low, slew 0.01 ns (ps) | 175.0 | 235.5 | 0.74 | - |
 | CLK rise plus fall with Q still, at 0.04 ns (fJ) | 40.04 | 42.58 | 0.94 | - |
 | CLK rise that switches Q, mean of both Q edges, at 0.04 ns, 8.0 fF (fJ) | 29.17 | 39.30 | 0.74 | - |
@@ -255,7 +255,7 @@ point, a reference only, because the kit's tables come from another simulation.
 | hold, falling D, CLK slew 0.01 ns, D slew 0.01 ns (ps) | -1.0 | -47.1 | 0.02 | -96.9 |
 | hold, rising D, CLK slew 0.5 ns, D slew 0.5 ns (ps) | 276.6 | -120.9 | -2.29 | -102.9 |
 | hold, falling D, CLK slew 0.5 ns, D slew 0.5 ns (ps) | -89.8 | -132.1 | 0.68 | -164.8 |
-| least CLK pulse high, slew 0.01 ns (ps) | 309.8 | 283.4 | 1.09 | - |
+| least CLK pulse high, slew 0.01 ns (ps) | 392.8 | 283.4 | 1.39 | - |
 | least CLK pulse low, slew 0.01 ns (ps) | 284.4 | 403.5 | 0.70 | - |
 | CLK rise plus fall with Q still, at 0.04 ns (fJ) | 31.93 | 33.83 | 0.94 | - |
 | CLK rise that switches Q, mean of both Q edges, at 0.04 ns, 8.0 fF (fJ) | 23.33 | 31.32 | 0.74 | - |
