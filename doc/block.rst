@@ -498,17 +498,17 @@ the parasitics that OpenRCX extracts, and writes the worst slack of each
 path group at each corner. ``make timing`` judges it with
 block/check_timing.tcl, which fails a negative slack, a clock with no path
 at a corner and an unreadable line. The run of ``make block timing`` at
-commit d2615e4 gave, in ns:
+commit 39437d4 gave, in ns:
 
 ======  ============  =====  =====  ==============================
 corner  group         setup  hold   worst endpoints
 ======  ============  =====  =====  ==============================
 tt      ref_clk       6.522  0.253  tdc_code[0], rst_n release
-tt      dco_div8      3.269  0.272  count_gate GATE, window_sync
-tt      asynchronous  9.200  0.173  recovery and removal
+tt      dco_div8      3.268  0.272  count_gate GATE, window_sync
+tt      asynchronous  9.201  0.173  recovery and removal
 ss      ref_clk       5.424  0.621  tdc_code[0], rst_n release
 ss      dco_div8      2.611  0.654  count_gate GATE, window_sync
-ss      asynchronous  8.645  0.296  recovery and removal
+ss      asynchronous  8.646  0.296  recovery and removal
 ======  ============  =====  =====  ==============================
 
 Both clock domains meet setup and hold at both corners.
@@ -537,7 +537,7 @@ figure                        report  Liberty
 ============================  ======  =======
 dfrtp_1 CLK to Q, Q falling   0.7550  0.7552
 dlclkp_1 GATE setup, falling  0.3007  0.2991
-slack                         2.6113  2.6127
+slack                         2.6112  2.6126
 ============================  ======  =======
 
 Area
