@@ -335,15 +335,13 @@ slave's feedback turns on and drives s0 back to the old level, so the least
 CLK-high pulse grows with the load on Q. Liberty's min_pulse_width has no
 load axis, so the characteriser takes it at the limit as well as at the
 least load (see the characterisation notes), and the pulse figures above
-hold up to 0.016 pF. We chose the limit over an output buffer, which would take two
-more devices and a site, and over a figure taken at 0.13 pF, which would
-overstate the pulse that a lightly loaded Q needs so far that the sign-off's
-check, which requires the cell to lose Q 30% short of the figure, would
-fail. The limit covers the 14.3 fF that clkmon puts on dco_div2 after
-routing at tt (14.0 fF at ss) and the samplers' 8.6 fF at most
-(``report_net`` on the routed block of ``make block``, with its SPEF and both
-corners' Liberty). A heavier load needs a buffer, or tdc_dff_2 once it is
-drawn.
+hold up to 0.016 pF. We chose the limit over an output buffer, which would
+take two more devices and about a site, and over a figure taken at 0.13 pF,
+which would hold every lightly loaded Q to a pulse far longer than it needs.
+The limit covers the 14.3 fF that clkmon puts on dco_div2 after routing at
+tt (14.0 fF at ss) and the samplers' 8.6 fF at most (``report_net`` on the
+routed block of ``make block``, with its SPEF and both corners' Liberty). A
+heavier load needs a buffer, or tdc_dff_2 once it is drawn.
 
 Two properties follow from the missing input inverter and must be known by
 whoever places the cell. D loads its driver with the master's pass gate and
