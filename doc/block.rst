@@ -105,18 +105,20 @@ edge the encoder registers tdc_sense as sample 0 and tdc_code as the position
 (1 to 15) of the first sample that differs from sample 0. When no sample
 differs, tdc_code is 0 with sample 0 low and 16 with sample 0 high.
 
-======================  ========  =========  =====================================
+======================  ========  =========  ==================================================================
 samples, tap 15 to 0    tdc_code  tdc_sense  start
-======================  ========  =========  =====================================
-0000 0000 0000 0000     0         0          rising edge that reached no tap
+======================  ========  =========  ==================================================================
+0000 0000 0000 0000     0         0          rising edge that reached no tap, or falling edge past all 16 taps
 0000 0000 0001 1111     5         1          rising edge past 5 taps
 1111 1111 1110 0000     5         0          falling edge past 5 taps
-1111 1111 1111 1111     16        1          rising edge past all 16 taps
+1111 1111 1111 1111     16        1          rising edge past all 16 taps, or falling edge that reached no tap
 1000 0111 1000 0111     3         1          DCO of 8 LSB, tdc_sel high
 0111 1000 0111 1000     3         0          the same, half a DCO period later
-======================  ========  =========  =====================================
+======================  ========  =========  ==================================================================
 
-With a single rising start edge the code is the number of ones. With the DCO
+With a single rising start edge the code is the number of ones. With a single
+falling start edge the code reads 16 until the edge reaches tap 0 and 0 once
+it has passed tap 15, so it falls at both ends of the sweep. With the DCO
 as start the line holds edges of both senses. A code k with sense 1 puts the
 DCO's last rising edge k to k + 1 LSB before the sample, and sense 0 puts its
 last falling edge there, half a period later in phase. For a DCO with a 50%
