@@ -124,6 +124,7 @@ def test_greatest_of_nothing():
 # ngspice's own trig and targ, scanned in 10 ps steps around the table's value at CLK slew 0.01 ns
 # and D slew 0.5 ns, where the two D edges differ by 100 ps or more.
 HAND = CASES / "setup_by_hand.sp"
+HAND_CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 CLOCK_EDGE = 1.5e-9
 DATA_RAMP = 0.5e-9 / 0.6
 STEP = 10e-12
@@ -135,6 +136,25 @@ def constraint(cell, kind, table):
     run = tcl(f"puts [lindex [dict get [char::read_result {result(cell, 'tt_025C_1v80')}] sequential constraints {kind} {table}] 0 1]")
     assert run.returncode == 0, run.stderr
     return float(run.stdout) * 1e-9
+
+
+def corner_conditions(corner):
+    """Process, temperature and supply of a corner of the specification."""
+    run = tcl(f"set corner [char::corner {corner}]\nputs [dict get $corner process]\nputs [dict get $corner temp]\nputs [dict get $corner vdd]")
+    assert run.returncode == 0, run.stderr
+    process, temp, vdd = run.stdout.split()
+    return process, float(temp), float(vdd)
+
+
+def hand_log(tmp_path, template, corner, cell, runs):
+    """ngspice's log of a plain deck of tests/cases/char with the runs filled in."""
+    process, temp, vdd = corner_conditions(corner)
+    deck = template.read_text().format(
+        models=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
+        process=process, temp=temp, vdd=vdd, cell=cell, netlist=build_path(f"extracted/{cell}.spice", "lib"), runs="\n".join(runs))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    (tmp_path / "hand.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
 
 
 def hand_runs(tmp_path, cell, kind, rising, offsets):
@@ -160,12 +180,7 @@ def hand_runs(tmp_path, cell, kind, rising, offsets):
             f'echo "{name} ctq=$&ctq qend=$&qend"',
             "destroy all",
         ]
-    deck = HAND.read_text().format(
-        models=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
-        process="tt", temp=25, vdd=1.8, cell=cell, netlist=build_path(f"extracted/{cell}.spice", "lib"), runs="\n".join(runs))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (tmp_path / "hand.sp").write_text(deck)
-    log = subprocess.run(["ngspice", "-b", "hand.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    log = hand_log(tmp_path, HAND, "tt_025C_1v80", cell, runs)
     captured = levels[2] if kind == "setup" else levels[1]
     found = []
     for name in ["reference"] + [f"at{index}" for index in range(len(offsets))]:
@@ -331,7 +346,6 @@ def test_result_reader_refuses_flip_flop_damage(tmp_path, old, new, message):
 # max_capacitance.
 PULSE = CASES / "pulse_by_hand.sp"
 PULSE_RAMP = 0.01e-9 / 0.6
-PULSE_CORNERS = {"tt_025C_1v80": ("tt", 25, 1.8), "ss_100C_1v60": ("ss", 100, 1.6)}
 
 
 def liberty_pulse(corner):
@@ -375,7 +389,7 @@ def pulse_waves(kind, stored, width, vdd):
 
 def pulse_runs(tmp_path, corner, cases):
     """For each (kind, stored, width, load), whether Q ends within 10% of its new rail."""
-    process, temp, vdd = PULSE_CORNERS[corner]
+    vdd = corner_conditions(corner)[2]
     runs = []
     for index, (kind, stored, width, load) in enumerate(cases):
         clock, data, end = pulse_waves(kind, stored, width, vdd)
@@ -388,13 +402,7 @@ def pulse_runs(tmp_path, corner, cases):
             f'echo "run{index} qend=$&qend"',
             "destroy all",
         ]
-    deck = PULSE.read_text().format(
-        models=pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice",
-        process=process, temp=temp, vdd=vdd, cell="tdc_dff_1", netlist=build_path("extracted/tdc_dff_1.spice", "lib"),
-        runs="\n".join(runs))
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    (tmp_path / "pulse.sp").write_text(deck)
-    log = subprocess.run(["ngspice", "-b", "pulse.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    log = hand_log(tmp_path, PULSE, corner, "tdc_dff_1", runs)
     return [pulse_works(log, index, 1 - stored, vdd) for index, (kind, stored, width, load) in enumerate(cases)]
 
 
@@ -415,7 +423,7 @@ def pulse_loads(limit):
 
 
 @pytest.mark.built
-@pytest.mark.parametrize("corner", PULSE_CORNERS)
+@pytest.mark.parametrize("corner", HAND_CORNERS)
 @pytest.mark.parametrize("kind", ["high", "low"])
 def test_pulse_width_at_every_load(tmp_path, corner, kind):
     high, low, limit = liberty_pulse(corner)
@@ -430,7 +438,7 @@ def test_pulse_width_at_every_load(tmp_path, corner, kind):
 # Short of the high pulse by more than the tolerance, at Q's max_capacitance, the cell must lose
 # Q at one stored level: the figure is taken at that load, and the deck sees a lost Q.
 @pytest.mark.built
-@pytest.mark.parametrize("corner", PULSE_CORNERS)
+@pytest.mark.parametrize("corner", HAND_CORNERS)
 def test_pulse_short_of_figure_fails(tmp_path, corner):
     high, low, limit = liberty_pulse(corner)
     width = high - pulse_tolerance(high)
