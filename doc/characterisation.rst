@@ -292,15 +292,20 @@ Run time
 through ``make -j`` with as many jobs as there are cores, then the merge and
 the Verilog writer. The flip-flops are listed first, so they start first in
 the pool. For the five cells and their five kit cells at both corners
-(20 processes) the characterisation step took 221 s on 2 cores, and the whole
-``make lib`` with the extraction 3 min 41 s (``taskset -c 0,1 make lib``
-after removing build/char, build/lib, build/verilog and build/extracted).
-That is inside the 8 minutes that CI gives the characterisation step. A flip-flop takes about
-50 s at tt and 56 s at ss, of which about 1,000 short transients (the
-bisections mostly) take all but the 7 s of loading the models. The pulse
-before each setup and hold run added about 12 s to each (39 and 44 s before,
-run side by side on the same machine). An inverter takes about 8 s and a
-three-state cell about 30 s. CI prints the step's time.
+(20 processes) the characterisation step, which includes the extraction,
+took 496 s on 2 cores in a run of ``.ci/run`` under ``taskset -c 0,1`` at
+commit e206919, inside the 9 minutes that the plan gives the extraction and
+the characterisation together. The whole run was about twice as slow as the
+CI runs at commits a39964b and 3d3c7cb, where this step took 273 and 261 s,
+and its trim sweep took 179 s against 77 and 92 s there. On the same
+machine tdc_dff_1 at tt took 126 s alone on one core, of which the least
+pulse widths at Q's max_capacitance take about 20 s (106 s without them,
+run at the same time on the next core). In the earlier runs a flip-flop
+took about 50 s at tt and 56 s at ss before those pulse widths, of which about 1,000 short transients
+(the bisections mostly) take all but the 7 s of loading the models. The
+pulse before each setup and hold run added about 12 s to each (39 and 44 s
+before, run side by side on the same machine). An inverter takes about 8 s
+and a three-state cell about 30 s. CI prints the step's time.
 
 Tests
 -----
