@@ -980,6 +980,8 @@ proc characterise::main {argv} {
         }
     }
     set area [lef_area [dict get $info lef] $cell]
+    # a wrong limit stops the run before ngspice
+    max_capacitances $options $info
     set out [dict get $options out]
     file delete -force $out
 

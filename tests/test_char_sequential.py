@@ -416,9 +416,15 @@ def pulse_tolerance(figure):
     return max(0.05 * figure, 2e-12)
 
 
-def pulse_loads(limit):
+def characteriser_loads():
+    """The characteriser's load grid (F)."""
+    run = tcl("puts $characterise::loads")
+    assert run.returncode == 0, run.stderr
+    return [float(value) * 1e-12 for value in run.stdout.split()]
+
+
+def pulse_loads(limit, grid):
     """The grid's loads up to the limit, and the limit itself (F)."""
-    grid = [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
     return [load for load in grid if load < limit * 0.999] + [limit]
 
 
@@ -429,7 +435,7 @@ def test_pulse_width_at_every_load(tmp_path, corner, kind):
     high, low, limit = liberty_pulse(corner)
     figure = high if kind == "high" else low
     width = figure + pulse_tolerance(figure)
-    cases = [(kind, stored, width, load) for load in pulse_loads(limit) for stored in (0, 1)]
+    cases = [(kind, stored, width, load) for load in pulse_loads(limit, characteriser_loads()) for stored in (0, 1)]
     found = pulse_runs(tmp_path, corner, cases)
     failed = [f"Q stored at {stored}, {load * 1e15:.4g} fF" for (kind, stored, width, load), works in zip(cases, found) if not works]
     assert not failed, f"a {kind} pulse of {width * 1e12:.4g} ps loses Q: {', '.join(failed)}"
@@ -466,8 +472,13 @@ def test_pulse_tolerance(figure, tolerance):
 
 
 def test_pulse_loads_end_at_limit():
-    assert pulse_loads(0.016e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.016e-12]
-    assert pulse_loads(0.13e-12) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
+    grid = [0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12]
+    assert pulse_loads(0.016e-12, grid) == [0.0005e-12, 0.002e-12, 0.008e-12, 0.016e-12]
+    assert pulse_loads(0.13e-12, grid) == grid
+
+
+def test_pulse_loads_from_characteriser():
+    assert characteriser_loads() == pytest.approx([0.0005e-12, 0.002e-12, 0.008e-12, 0.032e-12, 0.13e-12])
 
 
 # an output's greatest load: the cell's own limit, else the grid's last load
